@@ -1,0 +1,1 @@
+"""HUBRIS: sizing and layout of analog blocks on sky130A."""
