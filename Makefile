@@ -1,0 +1,36 @@
+# HUBRIS build of ct_integrator
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/ct_integrator.toml
+
+.PHONY: all venv design netlists study test signoff clean
+
+all: netlists signoff
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+design: venv
+	$(PY) -m hubris.solver
+
+netlists: venv
+	$(PY) -m hubris.spec
+	$(PY) -m hubris.netlist --out build/netlist
+
+study: venv
+	$(PY) -m hubris.gainlaw --out doc/studies/gain_law.md
+
+test: venv netlists
+	$(VENV)/bin/pytest -q
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
