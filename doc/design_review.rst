@@ -1,0 +1,98 @@
+Design review table
+===================
+
+Each finding of the plan's design review, with its fix and what covers it in this repository. Where the part is not built yet, the row of signoff/pending that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - the gain bench read the open integrator
+     - serious
+     - the gain bench closes the loop with a bench DAC
+     - not built yet: ct_integrator:spec:gain_low_end, gain_high_end, gain_dnl
+   * - 2
+     - the input pair's gate capacitance capped the loop bandwidth
+     - serious
+     - pair sized from the bandwidth row first
+     - not built yet: hubris:part:ota_seed, ct_integrator:spec:ugbw
+   * - 3
+     - the output chopper could not conduct at 0.9 V
+     - serious
+     - chopper at the folding nodes
+     - not built yet: hubris:cell:ota_core
+   * - 4
+     - the loop gain crosses 0 dB twice
+     - serious
+     - last falling crossing, exactly one above 1 MHz
+     - not built yet: ct_integrator:spec:ugbw
+   * - 5
+     - the tool's data flow had a cycle through extraction
+     - serious
+     - the solver takes the floorplan's own wire model (hubris.layout.floorplan.wire_model), never extracted values
+     - tests/test_solver.py runs the solver with a given wire model; the comparison with extraction waits for the layout (hubris:part:layout_generator)
+   * - 6
+     - unit value and R_REF did not agree
+     - minor
+     - five devices of l = 0.66 um to a step unit, R_B as whole devices plus step units
+     - tests/test_solver.py (device resistance against ngspice, seed gains, l below 0.51 um refused)
+   * - 7
+     - the noise budget did not close at ss 125 C
+     - serious
+     - budget rebuilt from kit figures
+     - not built yet: ct_integrator:spec:noise_10k
+   * - 8
+     - bandwidth and supply current did not close together
+     - serious
+     - the smaller pair at 150 uA
+     - not built yet: ct_integrator:spec:supply_current
+   * - 9
+     - wire resistance could break DNL unseen
+     - serious
+     - parasitics = "rc" for gain_network, taps and links on met3 and met4
+     - signoff/ct_integrator.toml sets rc; the wire-resistance test waits for the layout (hubris:part:layout_generator)
+   * - 10
+     - CI time on a 2-core machine
+     - serious
+     - per-sample cost measured on the first extracted top cell
+     - not built yet: hubris:cell:ct_integrator
+   * - 11
+     - the loop-gain bench ran only in its easiest state
+     - serious
+     - codes 0, 16 and 31 with RZ high and once with RZ low
+     - not built yet: ct_integrator:spec:phase_margin
+   * - 12
+     - input-pair headroom at ff -40 C
+     - serious
+     - input common mode 0.40 V and the smaller pair
+     - not built yet: hubris:study:crossings
+   * - 13
+     - the gain_unit_open fault could escape
+     - serious
+     - DNL is the largest magnitude between signed gains
+     - tests/test_network_post.py on the network bench's post script; the fault itself is hubris:fault:gain_unit_open
+   * - 14
+     - locked pending wildcards could hide a regression
+     - serious
+     - rows per cell and per item
+     - the lock check of every signoff run
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - status
+   * - 1. whole devices in R_A's fixed part carry the full current, so THD misses -90 dB
+     - The fixed part is built from series-parallel groups of four devices (two pairs in series), so each device carries half the current at the same resistance (hubris/network.py, block kind "group"). Not simulated yet: the THD bench is hubris:stretch:thd_1k.
+   * - 2. the bench DAC has no conductance, so the noise row passes where the real DAC breaks it
+     - Not built yet. The noise and loop-gain benches must load SUMP and SUMN with the DAC's conductance; the rule stands in the ct_integrator:spec:noise_10k row of signoff/pending.
+   * - 3. the capacitors cannot go over the resistor array, because both need met3 and met4
+     - Not built yet. The floorplan keeps met3 and met4 over the array for its taps and links, and the capacitors go over ota_core; the rule stands in the hubris:cell:int_cap row.
