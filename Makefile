@@ -4,9 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ct_integrator.toml
 
-.PHONY: all venv design netlists study test signoff clean
+.PHONY: all venv design netlists layout extract study test signoff clean
 
-all: netlists signoff
+all: netlists layout signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,13 +23,19 @@ netlists: venv
 	$(PY) -m hubris.spec
 	$(PY) -m hubris.netlist --out build/netlist
 
+layout: venv
+	$(PY) -m hubris.layout.gain_network --out build/layout --run
+
+extract: netlists layout
+	signoff extract $(CONFIG) gain_network
+
 study: venv
 	$(PY) -m hubris.gainlaw --out doc/studies/gain_law.md
 
 test: venv netlists
 	$(VENV)/bin/pytest -q
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:

@@ -93,15 +93,19 @@ def _series(name, side, top, bottom, count, p):
 
 
 def _group(name, side, top, bottom, p):
-    """Two pairs in series: the current of a whole device is shared two ways."""
-    if p < 4:
-        raise NetworkError("a series-parallel group needs at least 4 slots to a unit")
+    """Two pairs in series: the current of a whole device is shared two ways.
+
+    Slots 2 and 3 are turned over, so that the middle node is one strap along the bottom pads
+    and the block's bottom net leaves through the jumper in slot 4 (top pad to bottom pad).
+    """
+    if p < 5:
+        raise NetworkError("a series-parallel group needs at least 5 slots to a unit")
     middle = f"{name}_mid"
     block = Block(name, "group", side, top, bottom)
     for slot in (0, 1):
         block.devices.append(Device(f"{name}_{slot}", slot, top, middle))
     for slot in (2, 3):
-        block.devices.append(Device(f"{name}_{slot}", slot, middle, bottom))
+        block.devices.append(Device(f"{name}_{slot}", slot, bottom, middle))
     for slot in range(4, p):
         block.devices.append(Device(f"{name}_{slot}", slot, bottom, bottom))
         block.jumpers.append(slot)
