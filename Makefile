@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ct_integrator.toml
 
-.PHONY: all venv design netlists layout extract study test signoff clean
+.PHONY: all venv contacts design netlists layout extract study test signoff clean
 
 all: netlists layout signoff
 
@@ -15,6 +15,9 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 venv: $(VENV)/.installed
+
+contacts: venv
+	$(PY) -m hubris.layout.probe
 
 design: venv
 	$(PY) -m hubris.solver
@@ -32,7 +35,7 @@ extract: netlists layout
 study: venv
 	$(PY) -m hubris.gainlaw --out doc/studies/gain_law.md
 
-test: venv netlists
+test: venv netlists layout extract
 	$(VENV)/bin/pytest -q
 
 signoff: netlists layout

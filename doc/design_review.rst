@@ -34,8 +34,8 @@ Each finding of the plan's design review, with its fix and what covers it in thi
    * - 5
      - the tool's data flow had a cycle through extraction
      - serious
-     - the solver takes the floorplan's own wire model (hubris.layout.floorplan.wire_model), never extracted values
-     - tests/test_solver.py runs the solver with a given wire model; the comparison with extraction waits for the layout (hubris:part:layout_generator)
+     - the solver takes the placer's own wire model (hubris.layout.gain_network.wire_model), never extracted values of the design itself
+     - tests/test_solver.py runs the solver with a given wire model, and tests/test_wire_res.py holds every route of the model against the rc extraction. The cells' contact resistance comes from probe cells (tests/test_probe.py), not from the gain network's extraction
    * - 6
      - unit value and R_REF did not agree
      - minor
@@ -55,7 +55,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - wire resistance could break DNL unseen
      - serious
      - parasitics = "rc" for gain_network, taps and links on met3 and met4
-     - signoff/ct_integrator.toml sets rc; the wire-resistance test waits for the layout (hubris:part:layout_generator)
+     - signoff/ct_integrator.toml sets rc, and tests/test_wire_res.py compares all 150 tap lines and links with the extraction (fails past the larger of 20% and 0.5 ohm)
    * - 10
      - CI time on a 2-core machine
      - serious
@@ -91,8 +91,8 @@ Second review of the plan
    * - case
      - status
    * - 1. whole devices in R_A's fixed part carry the full current, so THD misses -90 dB
-     - The fixed part is built from series-parallel groups of four devices (two pairs in series), so each device carries half the current at the same resistance (hubris/network.py, block kind "group"). Not simulated yet: the THD bench is hubris:stretch:thd_1k.
+     - Fixed. The fixed part is built from series-parallel groups of four devices (two pairs in series), so each device carries half the current at the same resistance (hubris/network.py, block kind "group"), and the layout draws each group in one block with a jumper in its fifth slot. Not simulated yet: the THD bench is hubris:stretch:thd_1k.
    * - 2. the bench DAC has no conductance, so the noise row passes where the real DAC breaks it
      - Not built yet. The noise and loop-gain benches must load SUMP and SUMN with the DAC's conductance; the rule stands in the ct_integrator:spec:noise_10k row of signoff/pending.
    * - 3. the capacitors cannot go over the resistor array, because both need met3 and met4
-     - Not built yet. The floorplan keeps met3 and met4 over the array for its taps and links, and the capacitors go over ota_core; the rule stands in the hubris:cell:int_cap row.
+     - Not built yet. The gain network's links and taps take met3 and met4 over the whole array, so the capacitors go over ota_core; the rule stands in the hubris:cell:int_cap row.

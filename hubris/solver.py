@@ -401,9 +401,9 @@ def write_gain_network(solution, path, source=DESIGN_PATH):
 
 def _floorplan_wire_model():
     try:
-        from hubris.layout.floorplan import wire_model
+        from hubris.layout.gain_network import wire_model
     except ImportError as error:
-        raise SolverError("the wire model hubris.layout.floorplan.wire_model "
+        raise SolverError("the wire model hubris.layout.gain_network.wire_model "
                           f"cannot be imported ({error})") from error
     return wire_model
 

@@ -98,8 +98,8 @@ def test_switch_resistance_matches_design(tmp_path):
     measured = {"tap_switch": figures["r_tap"], "rz_switch": figures["r_rz"]}
     off = {name: (network[name]["r_on_ohm"], round(ohm, 2))
            for name, ohm in measured.items()
-           if abs(network[name]["r_on_ohm"] / ohm - 1) > 0.2}
-    assert not off, f"r_on_ohm (design, measured) more than 20% apart: {off}"
+           if abs(network[name]["r_on_ohm"] / ohm - 1) > 0.02}
+    assert not off, f"r_on_ohm (design, measured) more than 2% apart: {off}"
 
 
 # device equation
@@ -320,9 +320,9 @@ def test_bad_design_fails(case, message):
 # command line
 
 def test_command_line_writes_network(tmp_path, monkeypatch):
-    floorplan = types.ModuleType("hubris.layout.floorplan")
-    floorplan.wire_model = zero_wire_model
-    monkeypatch.setitem(sys.modules, "hubris.layout.floorplan", floorplan)
+    placer = types.ModuleType("hubris.layout.gain_network")
+    placer.wire_model = zero_wire_model
+    monkeypatch.setitem(sys.modules, "hubris.layout.gain_network", placer)
     output = tmp_path / "gain_network.yaml"
 
     assert solver.main(["--design", str(CASES / "solver_design.yaml"),
@@ -345,10 +345,10 @@ def test_command_line_writes_network(tmp_path, monkeypatch):
 
 
 def test_command_line_without_wire_model_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setitem(sys.modules, "hubris.layout.floorplan", None)
+    monkeypatch.setitem(sys.modules, "hubris.layout.gain_network", None)
     output = tmp_path / "gain_network.yaml"
     assert solver.main(["--design", str(CASES / "solver_design.yaml"),
                         "--output", str(output)]) == 1
-    assert "hubris.layout.floorplan.wire_model" in capsys.readouterr().err
+    assert "hubris.layout.gain_network.wire_model" in capsys.readouterr().err
     assert not output.exists()
 

@@ -104,8 +104,28 @@ class Route:
         return sum(ohm for _, ohm in self.pieces)
 
 
+CONTACTS = "design/cell_contacts.yaml"
+CONTACT_KEYS = ("pad_ohm", "tap_drain_ohm", "tap_source_ohm", "rz_drain_ohm", "rz_source_ohm")
+
+
+def load_contacts(path=CONTACTS):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file; run make contacts")
+    try:
+        values = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise LayoutError(f"{path}: not YAML: {error}") from error
+    for key in CONTACT_KEYS:
+        value = values.get(key) if isinstance(values, dict) else None
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise LayoutError(f"{path}: {key} must be a positive number of ohms")
+    return values
+
+
 class Placer:
-    def __init__(self, net):
+    def __init__(self, net, contacts=None):
+        self.contacts = contacts if contacts is not None else load_contacts()
         if net.p < 5:
             raise LayoutError("the layout needs p >= 5: a 2x2 group lands on its fifth slot")
         self.net = net
@@ -180,6 +200,33 @@ class Placer:
         if len(set(names)) != len(names):
             raise LayoutError(f"{block.name}: net split across its {which} band")
         return found
+
+    def pads(self, block, which):
+        """Device contacts at a landing: the devices with a terminal there, in parallel.
+
+        A 2x2 group's bottom net leaves through its jumper, whose met1 joins the strap of
+        slots 2 and 3 to the bottom pad of slot 4.
+        """
+        name = block.top if which == "top" else block.bottom
+        count = sum(1 for device in block.devices
+                    if device.top != device.bottom and name in (device.top, device.bottom))
+        ohm = self.contacts["pad_ohm"] / count
+        if block.kind == "group" and which == "bottom":
+            ohm += (sheet_ohm("metal1", 2 * PAD_OUT, 2 * PAD_HALF_W)
+                    + sheet_ohm("metal1", SLOT_PITCH, PAD_OUT - PAD_IN))
+        return ohm
+
+    def internal(self, block):
+        """Contacts and straps inside a block, between its top and bottom landings."""
+        pad = self.contacts["pad_ohm"]
+        strap = sheet_ohm("metal1", SLOT_PITCH - 2 * PAD_HALF_W + 4 * PAD_HALF_W / 3,
+                          PAD_OUT - PAD_IN)
+        if block.kind == "series":
+            joins = sum(1 for device in block.devices if device.top != device.bottom) - 1
+            return joins * (2 * pad + strap)
+        if block.kind == "group":
+            return pad + strap
+        return 0.0
 
     def span(self, half, slots):
         xs = [self.slot_x(half, slot) for slot in slots]
@@ -306,15 +353,45 @@ class Placer:
                     jog = (band_a[0] + band_a[1]) / 2 - (band_b[0] + band_b[1]) / 2
                     route.add("jog", sheet_ohm(layer, jog, 2 * JOG_HALF))
                     route.add("vias", via_a + via_b)
+                    route.add("pad contacts", self.pads(block_a, "bottom")
+                              + self.pads(block_b, "top"))
                     self.routes.append(route)
                 if is_tap:
                     code = int(node[2:])
-                    outward = OUTWARD[side]
-                    if self.side_half(row, side) == (0 if outward < 0 else 1):
-                        taps[(side, code)] = (row, "bottom", half_a, block_a, group_a, via_a)
+                    out_half = 0 if OUTWARD[side] < 0 else 1
+                    if half_a == out_half:
+                        taps[(side, code)] = dict(row=row, which="bottom", group=group_a,
+                                                  vias=via_a, landing="upper", before=0.0,
+                                                  pads=self.pads(block_a, "bottom"))
+                    elif block_b is not None:
+                        taps[(side, code)] = dict(row=below, which="top", group=group_b,
+                                                  vias=via_b, landing="lower", before=0.0,
+                                                  pads=self.pads(block_b, "top"))
                     else:
-                        taps[(side, code)] = (below, "top", 1 - half_a, block_b, group_b, via_b)
+                        taps[(side, code)] = self._cross_tap(row, half_a, block_a, group_a,
+                                                             via_a, layer)
         self.taps = taps
+
+    def _cross_tap(self, row, half_a, block_a, group_a, via_a, layer):
+        """A last tap on the far half: over the centre and the bottom dummy row's top pads."""
+        s = self.script
+        below = row + 1
+        band_a = self.band(row, "bottom")
+        band_b = self.band(below, "top")
+        half_b = 1 - half_a
+        route = Route("", "", "tap")
+        near_a = JOG_HALF if half_a else -JOG_HALF
+        far_a = group_a[1] if half_a else group_a[0]
+        self._band_piece(route, layer, far_a, -near_a, band_a, group_a)
+        s.paint(layer, (-JOG_HALF, band_b[0], JOG_HALF, band_a[1]))
+        jog = (band_a[0] + band_a[1]) / 2 - (band_b[0] + band_b[1]) / 2
+        route.add("jog", sheet_ohm(layer, jog, 2 * JOG_HALF))
+        span = self.span(half_b, range(self.p))
+        outer = span[0] if half_b == 0 else span[1]
+        s.paint(layer, (min(outer, -near_a), band_b[0], max(outer, -near_a), band_b[1]))
+        route.add("band", sheet_ohm(layer, abs(outer + near_a), band_b[1] - band_b[0]))
+        return dict(row=below, which="top", group=(outer, outer), vias=via_a, landing="upper",
+                    before=route.ohm, pads=self.pads(block_a, "bottom"))
 
     def _vin(self):
         """First blocks of R_B and of R_A's fixed part, to the VIN buses on met2."""
@@ -349,6 +426,7 @@ class Placer:
         """R_B's last block to its side's SUM bus: a link to the half of the bank, then out."""
         s = self.script
         self.sum_top = {}
+        self.sum_ohm = {}
         for row, blocks in enumerate(self.net.rows):
             for half, block in enumerate(blocks):
                 if block.kind == "spare" or not block.bottom.startswith("SUM"):
@@ -367,6 +445,12 @@ class Placer:
                 s.paint(layer, (min(end, -outward * JOG_HALF), band_b[0],
                                 max(end, -outward * JOG_HALF), band_b[1]))
                 self.sum_top[side] = band_b[1]
+                g1, g2 = group
+                reach = abs(end + outward * JOG_HALF)
+                self.sum_ohm[side] = (sheet_ohm(layer, abs(-near - (g2 if half else g1))
+                                                + (g2 - g1) / 3, band_a[1] - band_a[0])
+                                      + sheet_ohm(layer, band_a[0] - band_b[0], 2 * JOG_HALF)
+                                      + sheet_ohm(layer, reach, band_b[1] - band_b[0]))
 
     # -- banks -------------------------------------------------------------------------------
     def _banks(self):
@@ -381,14 +465,15 @@ class Placer:
             layer = SIDE_METAL[side]
             lows = []
             for code in range(network.CODES):
-                row, which, half, block, group, via_land = self.taps[(side, code)]
+                entry = self.taps[(side, code)]
+                row, which, group = entry["row"], entry["which"], entry["group"]
                 band = self.band(row, which)
                 zone_row = row if which == "bottom" else row - 1
                 zc = self.row_y(zone_row) - ROW_PITCH // 2
                 s.place("tapcell", xs, zc, flip)
                 route = Route(f"tap_{side.lower()}{code}", f"t{side.lower()}{code}", "tap",
                               anchor=self.chain_top(side, f"t{side.lower()}{code}"),
-                              landing="upper" if which == "bottom" else "lower",
+                              landing=entry["landing"],
                               gate=f"SEL[{code}]")
                 # band from the landing out to the column
                 col = sorted((sign * self.column[0], sign * self.column[1]))
@@ -417,7 +502,11 @@ class Placer:
                 route.add("drain vias", via_ohm)
                 route.add("drain bar", sheet_ohm("metal2", 2 * (SWITCH_HALF_W - 3) / 3,
                                                  self.drain_bar_h))
-                route.add("landing vias", via_land)
+                route.add("landing vias", entry["vias"])
+                route.add("pad contacts", entry["pads"])
+                if entry["before"]:
+                    route.add("crossing", entry["before"])
+                route.add("switch drain", self.contacts["tap_drain_ohm"])
                 self.routes.append(route)
                 d1, d2 = self.drain_bar
                 s.paint_all(SIDE_VIAS[side][1:], (xs - SWITCH_HALF_W + 13, zc + d1 + 10,
@@ -522,6 +611,14 @@ PORTS = (["VINP", "VINN", "SUMP", "SUMN", "XP", "XN"]
 def script_text(net, top="gain_network"):
     placer = Placer(net)
     s = MagicScript()
+    prepare(s, placer, net)
+    s.load(top)
+    placer.draw(s)
+    return s, placer
+
+
+def prepare(s, placer, net):
+    """Device cells from Magic's generators, and the switch cells built on them."""
     s.load("hubris_scratch_res")
     s.emit("box values 0 0 0 0")
     s.emit(f"magic::gencell sky130::{net.model} rdev w {net.w_um:g} l {net.l_um:g} "
@@ -541,9 +638,8 @@ def script_text(net, top="gain_network"):
     placer.rz_drop = rz["outer_h"] + STACK_HALF + 200
     placer.rz_source_bar = rz["source_bar"]
     placer.rz_drain_bar = rz["drain_bar"]
-    s.load(top)
-    placer.draw(s)
-    return s, placer
+    placer.rz_cell = rz
+    placer.tap_cell = tap
 
 
 def main(argv=None):
@@ -577,7 +673,7 @@ def main(argv=None):
     return 0
 
 
-def run_magic(out):
+def run_magic(out, script="gain_network.tcl", check="gain_network.mag"):
     """Build the .mag views from the script; any Tcl error or a missing view fails."""
     for old in out.glob("*.mag"):
         old.unlink()
@@ -588,7 +684,7 @@ def run_magic(out):
         return 1
     try:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile),
-                                 "gain_network.tcl"], cwd=out, capture_output=True, text=True,
+                                 script], cwd=out, capture_output=True, text=True,
                                 stdin=subprocess.DEVNULL, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:
         print(f"layout: magic did not run: {error}", file=sys.stderr)
@@ -596,15 +692,72 @@ def run_magic(out):
     log = result.stdout + result.stderr
     (out / "magic.log").write_text(log)
     errors = [line for line in log.splitlines() if "Error" in line or "error:" in line]
-    if result.returncode != 0 or errors or not (out / "gain_network.mag").is_file():
+    if result.returncode != 0 or errors or not (out / check).is_file():
         print(f"layout: magic failed (exit {result.returncode}); see {out / 'magic.log'}",
               file=sys.stderr)
         for line in errors[:10]:
             print(f"  {line}", file=sys.stderr)
         return 1
-    print(f"layout: magic wrote {out / 'gain_network.mag'}")
+    print(f"layout: magic wrote {out / check}")
     return 0
 
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def wire_model(counts, values="design/ct_integrator.yaml", contacts=CONTACTS):
+    """Wire and contact resistance in series with R_A of every code, with R_B, and common.
+
+    R_A of code k runs from VINP through the fixed blocks and every string link down to tap k,
+    then the tap line and the switch's source contacts. Where the tap leaves from the block
+    below its node, the link's far contacts and the tap's landing contacts are not on that
+    path. R_B runs through its own blocks and links and the line to the SUM bus; SW1's
+    contacts are common to both.
+    """
+    key = tuple(sorted(counts.items()))
+    if key not in _WIRE_CACHE:
+        design = {"devices_per_unit": counts["p"],
+                  "rb": {"devices": counts["rb_devices"], "step_units": counts["rb_units"]},
+                  "fixed": {"devices": counts["fixed_devices"],
+                            "step_units": counts["fixed_units"]},
+                  "string_units": counts["string_units"],
+                  "resistor": {"model": "sky130_fd_pr__res_xhigh_po_5p73", "w_um": 5.73,
+                               "l_um": 0.66}}
+        net = network.build(design, network.load_switches(values))
+        s = MagicScript()
+        placer = Placer(net, load_contacts(contacts))
+        prepare(s, placer, net)
+        placer.draw(s)
+        chains = net.chains["P"]
+        links = {route.net: route for route in placer.routes if route.kind == "link"}
+        taps = {route.net: route for route in placer.routes if route.kind == "tap"}
+
+        def path(blocks):
+            ohm = placer.pads(blocks[0], "top")
+            for block in blocks:
+                ohm += placer.internal(block)
+                if block.bottom in links:
+                    ohm += links[block.bottom].ohm
+            return ohm
+
+        fixed = path(chains["fixed"])
+        ra = []
+        for code in range(network.CODES):
+            tap = taps[f"tp{code}"]
+            string = sum(route.ohm for name, route in links.items()
+                         if name.startswith("tp") and int(name[2:]) > code)
+            ohm = fixed + string + tap.ohm + placer.contacts["tap_source_ohm"]
+            if tap.landing == "lower":
+                below = next(b for b in chains["string"] if b.top == tap.net)
+                ohm += (links[tap.net].ohm - placer.pads(below, "top")
+                        - placer.pads(below, "top"))
+            ra.append(round(ohm, 4))
+        last = chains["rb"][-1]
+        rb = path(chains["rb"]) + placer.pads(last, "bottom") + placer.sum_ohm["P"]
+        common = placer.contacts["rz_drain_ohm"] + placer.contacts["rz_source_ohm"]
+        _WIRE_CACHE[key] = {"ra_ohm": ra, "rb_ohm": round(rb, 4), "common_ohm": round(common, 4)}
+    return _WIRE_CACHE[key]
+
+
+_WIRE_CACHE = {}

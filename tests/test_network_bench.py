@@ -1,0 +1,234 @@
+"""Network bench at tt on the schematic, against the gains worked out from the unit counts."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "network_gain.sp"
+POST = ROOT / "benches" / "network_post.py"
+DESIGN = ROOT / "design" / "gain_network.yaml"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+CODES = 32
+REFERENCE = 16
+LSB_DB = 0.5
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+# The bench reads 0.008 dB lower than the hand values at both ends and 0.002 LSB higher in
+# DNL. Nearly all of it is the tap switch: the schematic draws 8 separate 2.5 um fingers,
+# which read 56.8 ohm at the bench's 0.40 V against the 53.2 ohm of switch.tap_ohm (taken
+# on one nf=8 device). The resistors at 0.40 V above their body read 0.04% low and SW1
+# 27.1 ohm, each worth less than 0.001 dB. Halving or doubling r_device, tap_ohm or
+# rz_ohm moves one end or the other by 0.045 dB or more, so 0.02 dB splits the two. A
+# factor of 2 in r_device or tap_ohm moves the largest DNL by 0.016 LSB or more.
+END_TOLERANCE_DB = 0.02
+DNL_TOLERANCE_LSB = 0.01
+
+# Code 16 in absolute terms catches a scale error shared by every resistor, which the
+# relative figures hide. It reads 0.028 dB low, again from the tap switch, and a factor
+# of 2 in any of the three resistances moves it by 0.12 dB or more.
+REFERENCE_TOLERANCE_DB = 0.1
+
+# With R_A below R_B every code's current follows VINP at 0 degrees. Swapping VINP and VINN
+# turns every code by 180 degrees, which the figures relative to code 16 cannot show.
+PHASE_TOLERANCE_DEG = 1.0
+
+
+# hand calculation
+
+def hand_currents(design):
+    """Differential current i(vxp) - i(vxn) of every code, in amperes."""
+    p = design["devices_per_unit"]
+    r_unit = design["resistor"]["r_device_ohm"] / p
+    tap = design["switch"]["tap_ohm"]
+    rz = design["switch"]["rz_ohm"]
+
+    # R_B: whole devices in series, then units of p devices in parallel
+    rb_units = design["rb"]["devices"] * p + design["rb"]["step_units"]
+    assert rb_units == design["rb"]["units"]
+
+    # fixed part: a 2x2 group is two parallel pairs in series, one device
+    fixed_units = design["fixed"]["devices"] * p + design["fixed"]["step_units"]
+    assert fixed_units == design["fixed"]["units"]
+
+    r_b = rb_units * r_unit
+    currents = []
+    for code in range(CODES):
+        ra_units = fixed_units + design["string_units"] - code
+        assert ra_units == design["codes"][code]["units"]
+        r_a = ra_units * r_unit + tap
+
+        # one side: 0.5 V through R_A and -0.5 V through R_B into SUM, then SW1 to 0 V
+        side = (0.5 / r_a - 0.5 / r_b) / (1 + rz * (1 / r_a + 1 / r_b))
+        currents.append(2 * side)
+    return currents
+
+
+def hand_figures(currents):
+    gains = [20 * math.log10(abs(current)) for current in currents]
+    steps = [(gains[code + 1] - gains[code]) / LSB_DB - 1 for code in range(CODES - 1)]
+    return {"low_db": gains[0] - gains[REFERENCE],
+            "high_db": gains[-1] - gains[REFERENCE],
+            "dnl_lsb": max(abs(step) for step in steps),
+            "mag_db": gains}
+
+
+@pytest.fixture(scope="module")
+def hand():
+    design = yaml.safe_load(DESIGN.read_text())
+    currents = hand_currents(design)
+    assert all(current > 0 for current in currents)
+    return hand_figures(currents)
+
+
+# bench run
+
+@dataclass
+class Run:
+    problem: str = ""
+    seconds: float = 0.0
+    log: str = ""
+    values: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+    def need(self):
+        if self.problem:
+            pytest.fail(self.problem)
+        return self
+
+    @property
+    def note(self):
+        return f"(ngspice run took {self.seconds:.1f} s)"
+
+
+def assemble(folder, pdk_root):
+    netlist = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(folder)],
+                             cwd=ROOT, capture_output=True, text=True, timeout=120)
+    if netlist.returncode != 0:
+        return f"hubris.netlist exited with {netlist.returncode}:\n{netlist.stderr}"
+
+    body = BENCH.read_text().splitlines()[1:]
+    if not any("{vdd}" in line for line in body):
+        return f"{BENCH.name} no longer feeds the network from {{vdd}}"
+    header = ["gain_network bench at tt on the schematic",
+              f".lib {pdk_root}/{MODELS} tt",
+              f".include {folder / 'gain_network.spice'}",
+              ".param vdd=1.8",
+              ".temp 27"]
+    (folder / "network_gain.sp").write_text("\n".join(header + body) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    return ""
+
+
+def run_bench(folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        return Run("ngspice is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        return Run("PDK_ROOT is not set")
+    if not (Path(pdk_root) / MODELS).is_file():
+        return Run(f"no {MODELS} under PDK_ROOT={pdk_root}")
+
+    problem = assemble(folder, pdk_root)
+    if problem:
+        return Run(problem)
+
+    start = time.monotonic()
+    try:
+        done = subprocess.run([ngspice, "-b", "network_gain.sp"], cwd=folder,
+                              capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        return Run("ngspice timed out after 600 s", seconds=time.monotonic() - start)
+    run = Run(seconds=time.monotonic() - start, log=done.stdout + done.stderr)
+    if done.returncode != 0:
+        run.problem = f"ngspice exited with {done.returncode} {run.note}:\n{run.log[-3000:]}"
+        return run
+
+    # printed figures
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].startswith(("mag_db_", "phase_deg_")):
+            run.values[match[1]] = float(match[2])
+    if len(run.values) != 2 * CODES:
+        run.problem = (f"ngspice printed {len(run.values)} of {2 * CODES} figures "
+                       f"{run.note}:\n{run.log[-3000:]}")
+        return run
+
+    # post script, as the sign-off runs it
+    (folder / "run.log").write_text(done.stdout)
+    post = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    if post.returncode != 0:
+        run.problem = f"network_post.py exited with {post.returncode}:\n{post.stderr}"
+        return run
+    for line in post.stdout.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            run.problem = f"network_post.py printed an unreadable line: {line!r}"
+            return run
+        run.figures[match[1]] = float(match[2])
+    if set(run.figures) != {"low_db", "high_db", "dnl_lsb"}:
+        run.problem = f"network_post.py printed {sorted(run.figures)}:\n{post.stdout}"
+    return run
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("network_bench"))
+
+
+# checks
+
+@pytest.mark.parametrize("name", ["low_db", "high_db"])
+def test_end_gain_matches_hand(bench, hand, name):
+    run = bench.need()
+    measured, expected = run.figures[name], hand[name]
+    assert abs(measured - expected) <= END_TOLERANCE_DB, (
+        f"{name}: bench {measured:.4f} dB, hand {expected:.4f} dB, "
+        f"tolerance {END_TOLERANCE_DB} dB {run.note}")
+
+
+def test_largest_dnl_matches_hand(bench, hand):
+    run = bench.need()
+    measured, expected = run.figures["dnl_lsb"], hand["dnl_lsb"]
+    assert abs(measured - expected) <= DNL_TOLERANCE_LSB, (
+        f"dnl_lsb: bench {measured:.4f} LSB, hand {expected:.4f} LSB, "
+        f"tolerance {DNL_TOLERANCE_LSB} LSB {run.note}")
+
+
+def test_every_code_matches_hand(bench, hand):
+    run = bench.need()
+    reference = run.values[f"mag_db_{REFERENCE}"]
+    off = {}
+    for code in range(CODES):
+        measured = run.values[f"mag_db_{code}"] - reference
+        expected = hand["mag_db"][code] - hand["mag_db"][REFERENCE]
+        if abs(measured - expected) > END_TOLERANCE_DB:
+            off[code] = (round(measured, 4), round(expected, 4))
+    assert not off, f"codes off by more than {END_TOLERANCE_DB} dB (bench, hand): {off} {run.note}"
+
+
+def test_reference_code_current(bench, hand):
+    run = bench.need()
+    measured = run.values[f"mag_db_{REFERENCE}"]
+    expected = hand["mag_db"][REFERENCE]
+    assert abs(measured - expected) <= REFERENCE_TOLERANCE_DB, (
+        f"code {REFERENCE}: bench {measured:.4f} dB, hand {expected:.4f} dB re 1 A {run.note}")
+
+
+def test_output_in_phase_with_vinp(bench):
+    run = bench.need()
+    turned = {code: run.values[f"phase_deg_{code}"] for code in range(CODES)
+              if abs(run.values[f"phase_deg_{code}"]) > PHASE_TOLERANCE_DEG}
+    assert not turned, f"codes not in phase with VINP (degrees): {turned} {run.note}"

@@ -4,14 +4,16 @@ HUBRIS is a Python sizing and layout tool for analog blocks on the open sky130A 
 
 The first cell is `gain_network`: on each side a tapped R_A string from the same-side input and a fixed R_B from the opposite input into the summing node, one NMOS tap switch per gain code and the return-to-zero switch SW1. Every resistor is one sky130_fd_pr__res_xhigh_po_5p73 geometry, and the unit-resistor solver picks the device counts of every code against the exact law (1+x)/(1-x).
 
+The layout generator (hubris/layout/gain_network.py) writes a Magic Tcl script that places both sides' R_A and R_B blocks in one common-centroid array with a ring of dummies, routes the links on met3 (P side) and met4 (N side), and builds a bank of tap switches on each side with the SEL lines across the array on met5. It reports the resistance of every tap line and link from its own shapes, and the solver takes that model. The contact resistance inside the device cells comes from signoff's extraction of small probe cells (`make contacts`, design/cell_contacts.yaml), and `python -m hubris.checks.wire_res` compares every route with the rc extraction of the whole cell.
+
 ## Fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages into `.venv`, builds every netlist from source and runs the sign-off (the main job) |
-| `make test` | installs what it needs and runs the tests |
+| `make` | installs the Python packages into `.venv`, builds every netlist and layout from source and runs the sign-off (the main job) |
+| `make test` | installs what it needs, builds the netlist, the layout and its extraction, and runs the tests |
 
-`make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
+`make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
 
 ## Sign-off
 
@@ -23,7 +25,8 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 |---|---|
 | signoff | DRC, LVS, extraction and the specification rows |
 | ngspice 45 | testbenches and the model probes of the tests |
-| Magic, Netgen | layout, extraction and LVS (run by signoff) |
+| Magic, Netgen | layout generation, extraction and LVS (extraction and LVS run by signoff) |
+| KLayout | the kit's DRC deck (run by signoff) |
 | sky130A in $PDK_ROOT | device models and Magic's device generators |
 | Python 3.11 | the `hubris` package, with jinja2, PyYAML, NumPy, SymPy, Matplotlib and pytest from PyPI |
 
@@ -34,10 +37,9 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 | spec/, signoff/ | the locked specification, the sign-off configuration and the open items |
 | design/ | design values, and the solver's output (generated) |
 | hubris/ | specification loader, gain-law study, solver, network topology and netlist rendering |
-| hubris/layout/ | the floorplan of the gain network and its wire-resistance model |
+| hubris/layout/ | the gain network's placer and router (Magic Tcl), its wire-resistance model and the contact probe |
+| hubris/checks/ | the wire-resistance check against the rc extraction |
 | templates/ | jinja2 SPICE templates |
 | benches/ | ngspice testbenches and their post scripts |
 | doc/ | design review table and studies |
 | tests/ | pytest tests, with own inputs in tests/cases |
-
-The gain_network layout generator is not written yet, so `make` builds no layout and the drc, lvs and pex items of gain_network stay open in signoff/pending.
