@@ -103,3 +103,11 @@ def test_wire_model_falls_with_the_code():
 def test_inverted_rectangle_fails():
     with pytest.raises(ValueError):
         MagicScript().paint("metal1", (10, 0, 0, 10))
+
+
+def test_other_resistor_geometry_is_refused():
+    design = network.load()
+    design = dict(design, resistor=dict(design["resistor"], l_um=1.0))
+    net = network.build(design, network.load_switches())
+    with pytest.raises(layout.LayoutError, match="pitches"):
+        layout.Placer(net)

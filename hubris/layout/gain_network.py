@@ -21,6 +21,7 @@ from hubris import network
 from hubris.layout.magic import MagicScript, UNIT_UM
 
 # res_xhigh_po_5p73 as Magic's generator draws it at l = 0.66 um, centred on its origin
+DEVICE = ("sky130_fd_pr__res_xhigh_po_5p73", 5.73, 0.66)
 DEV_HALF_W = 573
 DEV_HALF_H = 482
 PAD_HALF_W = 569
@@ -33,7 +34,6 @@ JOG_HALF = 200
 
 # nfet_01v8 from Magic's generator, nf fingers at a 96-unit pitch, guard 0
 FINGER_PITCH = 96
-STRIP_HALF = 23
 GATE_PAD_GAP = 32
 GATE_PAD_H = 46
 SWITCH_HALF_W = 413
@@ -64,7 +64,6 @@ CUT_GRID = {"via1": (55, 150, 170), "via2": (40, 200, 200), "via3": (60, 200, 20
 SIDE_METAL = {"P": "metal3", "N": "metal4"}
 SIDE_VIAS = {"P": ("via1", "via2"), "N": ("via1", "via2", "via3")}
 OUTWARD = {"P": -1, "N": 1}
-VIN_SIDE = {"P": "VINN", "N": "VINP"}
 
 
 class LayoutError(ValueError):
@@ -128,6 +127,10 @@ class Placer:
         self.contacts = contacts if contacts is not None else load_contacts()
         if net.p < 5:
             raise LayoutError("the layout needs p >= 5: a 2x2 group lands on its fifth slot")
+        if (net.model, net.w_um, net.l_um) != DEVICE:
+            raise LayoutError(f"the placer's pitches are drawn for {DEVICE[0]} at w = {DEVICE[1]} "
+                              f"and l = {DEVICE[2]} um, not {net.model} at w = {net.w_um} and "
+                              f"l = {net.l_um} um")
         self.net = net
         self.p = net.p
         self.rows = len(net.rows)
@@ -455,15 +458,12 @@ class Placer:
     # -- banks -------------------------------------------------------------------------------
     def _banks(self):
         s = self.script
-        tap = self.net.tap_switch
-        self.switch_cells = {}
         for side in network.SIDES:
             sign = OUTWARD[side]
             flip = sign > 0
             xs = sign * self.switch
             xr = sign * self.riser
             layer = SIDE_METAL[side]
-            lows = []
             for code in range(network.CODES):
                 entry = self.taps[(side, code)]
                 row, which, group = entry["row"], entry["which"], entry["group"]
@@ -526,7 +526,6 @@ class Placer:
                 src = (zc - self.source_bar[1], zc - self.source_bar[0])
                 s.paint("metal2", (min(sign * self.sum[0], xs + sign * 380), src[0],
                                    max(sign * self.sum[0], xs + sign * 380), src[1]))
-                lows.append(zc)
             # SW1 below the bottom dummy row, its gate on RZ at the dummy row's centre
             y_rz = self.row_y(self.rows)
             y_sw = y_rz - self.rz_drop
@@ -722,8 +721,7 @@ def wire_model(counts, values="design/ct_integrator.yaml", contacts=CONTACTS):
                   "fixed": {"devices": counts["fixed_devices"],
                             "step_units": counts["fixed_units"]},
                   "string_units": counts["string_units"],
-                  "resistor": {"model": "sky130_fd_pr__res_xhigh_po_5p73", "w_um": 5.73,
-                               "l_um": 0.66}}
+                  "resistor": dict(zip(("model", "w_um", "l_um"), DEVICE))}
         net = network.build(design, network.load_switches(values))
         s = MagicScript()
         placer = Placer(net, load_contacts(contacts))
