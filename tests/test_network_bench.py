@@ -24,19 +24,19 @@ REFERENCE = 16
 LSB_DB = 0.5
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
-# The bench reads 0.008 dB lower than the hand values at both ends and 0.002 LSB higher in
-# DNL. Nearly all of it is the tap switch: the schematic draws 8 separate 2.5 um fingers,
-# which read 56.8 ohm at the bench's 0.40 V against the 53.2 ohm of switch.tap_ohm (taken
-# on one nf=8 device). The resistors at 0.40 V above their body read 0.04% low and SW1
-# 27.1 ohm, each worth less than 0.001 dB. Halving or doubling r_device, tap_ohm or
-# rz_ohm moves one end or the other by 0.045 dB or more, so 0.02 dB splits the two. A
-# factor of 2 in r_device or tap_ohm moves the largest DNL by 0.016 LSB or more.
+# The bench and the hand values agree within 0.001 dB at both ends and 0.0003 LSB in DNL,
+# with switch.tap_ohm taken finger by finger as the schematic draws the switch. The rest is
+# the resistors, which read 0.04% low at 0.40 V above their body. Halving or doubling
+# r_device, tap_ohm or rz_ohm moves one end or the other by 0.045 dB or more, so 0.02 dB
+# splits the two. The DNL check alone catches a factor of 2 in r_device (0.012 LSB or more)
+# but not every one in the switches, which the ends catch.
 END_TOLERANCE_DB = 0.02
 DNL_TOLERANCE_LSB = 0.01
 
 # Code 16 in absolute terms catches a scale error shared by every resistor, which the
-# relative figures hide. It reads 0.028 dB low, again from the tap switch, and a factor
-# of 2 in any of the three resistances moves it by 0.12 dB or more.
+# relative figures hide. It reads 0.006 dB above the hand value. A factor of 2 in r_device
+# moves it by 5 dB, in tap_ohm by 0.25 dB or more, and in rz_ohm by 0.09 dB or more, which
+# the ends catch instead.
 REFERENCE_TOLERANCE_DB = 0.1
 
 # With R_A below R_B every code's current follows VINP at 0 degrees. Swapping VINP and VINN

@@ -550,10 +550,7 @@ class Placer:
             col = sorted((sign * self.ptap[0], sign * self.ptap[1]))
             y_top = self.row_y(-1) + PAD_OUT
             y_bottom = y_sw - self.rz_half_h - 200
-            s.paint("psd", (col[0], y_bottom, col[1], y_top))
-            s.paint("locali", (col[0], y_bottom, col[1], y_top))
-            s.paint_all(("psc", "viali"), (col[0] + 30, y_bottom + 30, col[1] - 30, y_top - 30))
-            s.paint("metal1", (col[0], y_bottom, col[1], y_top))
+            s.ptap((col[0], y_bottom, col[1], y_top))
             if side == "P":
                 s.port("VSS", "metal1", (col[0], y_top - 400, col[1], y_top), PORTS.index("VSS") + 1)
         end = self.riser + STACK_HALF + SEL_END

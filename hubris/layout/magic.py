@@ -57,6 +57,15 @@ class MagicScript:
         self.lines.append(f"label {{{name}}} c {layer}")
         self.lines.append(f"port make {index}")
 
+    def ptap(self, rect):
+        """A substrate tap strip with li and met1 over it, contacts 30 units inside."""
+        x1, y1, x2, y2 = rect
+        self.paint("psd", rect)
+        self.paint("locali", rect)
+        self.paint_all(("psc", "viali"), (x1 + 30, y1 + 30, x2 - 30, y2 - 30))
+        self.paint("metal1", rect)
+        return rect
+
     def label(self, name, layer, rect):
         """A net name on metal in the top cell, not a port."""
         self.lines.append(self._box(rect))

@@ -27,12 +27,7 @@ RESULT = Path("design/cell_contacts.yaml")
 
 
 def _ptap(s, x1, x2, y_top):
-    rect = (x1, y_top - 200, x2, y_top)
-    s.paint("psd", rect)
-    s.paint("locali", rect)
-    s.paint_all(("psc", "viali"), (x1 + 30, y_top - 170, x2 - 30, y_top - 30))
-    s.paint("metal1", rect)
-    return rect
+    return s.ptap((x1, y_top - 200, x2, y_top))
 
 
 def pad_cell(s):
