@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ct_integrator.toml
 
-.PHONY: all venv contacts design netlists layout extract study test signoff clean
+.PHONY: all venv contacts design gmid seed netlists layout extract study test signoff clean
 
 all: netlists layout signoff
 
@@ -22,6 +22,12 @@ contacts: venv
 design: venv
 	$(PY) -m hubris.solver
 
+gmid: venv
+	$(PY) -m hubris.gmid --out build/gmid
+
+seed: gmid
+	$(PY) -m hubris.seed
+
 netlists: venv
 	$(PY) -m hubris.spec
 	$(PY) -m hubris.netlist --out build/netlist
@@ -35,7 +41,7 @@ extract: netlists layout
 study: venv
 	$(PY) -m hubris.gainlaw --out doc/studies/gain_law.md
 
-test: venv netlists layout extract
+test: venv gmid netlists layout extract
 	$(VENV)/bin/pytest -q
 
 signoff: netlists layout

@@ -20,7 +20,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the input pair's gate capacitance capped the loop bandwidth
      - serious
      - pair sized from the bandwidth row first
-     - not built yet: hubris:part:ota_seed, ct_integrator:spec:ugbw
+     - The seed (hubris/seed.py, design/ota_seed.yaml) takes Cgg from the gm/ID tables into C_s and sizes the pair for the lowest loop crossing. tests/test_gmid.py holds the tables against a full-size pfet_01v8 (W 2000 um, L 1 um, 150 uA, ss 125 C) run directly in ngspice. The bench row is ct_integrator:spec:ugbw.
    * - 3
      - the output chopper could not conduct at 0.9 V
      - serious
@@ -45,12 +45,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the noise budget did not close at ss 125 C
      - serious
      - budget rebuilt from kit figures
-     - not built yet: ct_integrator:spec:noise_10k
+     - The seed rebuilds the budget per corner from the tables (doc/studies/ota_seed.md) and predicts a miss at ss 125 C. The bench row is ct_integrator:spec:noise_10k.
    * - 8
      - bandwidth and supply current did not close together
      - serious
      - the smaller pair at 150 uA
-     - not built yet: ct_integrator:spec:supply_current
+     - The seed searches the pair and cascode currents within the supply row and predicts 480 uA. The bench row is ct_integrator:spec:supply_current.
    * - 9
      - wire resistance could break DNL unseen
      - serious
@@ -70,7 +70,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - input-pair headroom at ff -40 C
      - serious
      - input common mode 0.40 V and the smaller pair
-     - not built yet: hubris:study:crossings
+     - The seed checks every device's Vds against Vdsat + 50 mV at every corner (tests/test_seed.py flags a device 49 mV above). The crossings study is hubris:study:crossings.
    * - 13
      - the gain_unit_open fault could escape
      - serious
@@ -81,9 +81,41 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - serious
      - rows per cell and per item
      - the lock check of every signoff run
+   * - 15
+     - whole devices in R_A's fixed part break THD
+     - serious (stretch row)
+     - every whole device of R_A's fixed part is a two-by-two series-parallel group
+     - The groups are built (hubris/network.py and the layout). The solver's third-harmonic estimate is hubris:part:thd_estimate and the THD bench is hubris:stretch:thd_1k.
+   * - 16
+     - the bench DAC had no conductance
+     - serious
+     - every bench that closes or probes the loop carries R_D = 1.13 R_REF
+     - The seed puts the DAC's conductance into the noise gain and the loop's G_par, and tests/test_seed.py holds the noise gain at code 16 against 3 + 1/1.13. The noise bench and its ideal-amplifier check are ct_integrator:spec:noise_10k.
+   * - 17
+     - capacitors over the resistor array clash with its routes
+     - serious
+     - the capacitors sit over ota_core above a met2 plane
+     - The gain network's routes take met3 and met4 over the array. The capacitors are hubris:cell:int_cap.
+   * - 18
+     - the folding sinks had 0.05 V of headroom
+     - serious
+     - folding nodes near 0.55 V, 0.2 V across the degeneration
+     - The seed's headroom check at every corner, with its test in tests/test_seed.py. The DC gain bench is ct_integrator:spec:dc_gain.
+   * - 19
+     - the loop's plateau at code 31 is gm R_par, not 4 to 6
+     - serious
+     - code 31 with SW1 closed sizes gm
+     - The seed's loop model (hubris/loop.py) with the plateau, checked against an ngspice macromodel of the same loop at the seed's code 31 point at ss 125 C (tests/test_seed.py) and at two more points (tests/test_loop.py). The bench is ct_integrator:spec:ugbw.
+   * - 20
+     - the noise cross-check dropped the DAC's conductance
+     - serious
+     - the servo run keeps the noiseless R_D to 0.40 V
+     - Not built yet: the noise bench and its cross-check stand in ct_integrator:spec:noise_10k.
 
 Second review of the plan
 -------------------------
+
+These three cases are findings 15 to 17 above, as they stood when the gain network was built.
 
 .. list-table::
    :header-rows: 1

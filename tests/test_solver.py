@@ -1,15 +1,11 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import types
 from pathlib import Path
-from string import Template
 
 import pytest
 import yaml
+from spice_runner import run_ngspice
 
 from hubris import solver
 from hubris.solver import (Geometry, Solution, SolverError, Wire, check_solution,
@@ -51,33 +47,6 @@ def nominal_gains():
 
 
 # ngspice runs
-
-def run_ngspice(deck, tmp_path, **values):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    if not (Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
-        pytest.fail("sky130A combined models are missing under $PDK_ROOT")
-
-    text = Template((CASES / deck).read_text()).substitute(PDK_ROOT=pdk_root, **values)
-    (tmp_path / deck).write_text(text)
-    (tmp_path / ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    run = subprocess.run([ngspice, "-b", deck], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=600)
-    if run.returncode != 0:
-        pytest.fail(f"ngspice exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures, run.stdout + run.stderr
-
 
 def test_device_ohm_matches_ngspice(tmp_path):
     figures, log = run_ngspice("solver_res_xhigh.sp", tmp_path)

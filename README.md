@@ -6,14 +6,16 @@ The first cell is `gain_network`: on each side a tapped R_A string from the same
 
 The layout generator (hubris/layout/gain_network.py) writes a Magic Tcl script that places both sides' R_A and R_B blocks in one common-centroid array with a ring of dummies, routes the links on met3 (P side) and met4 (N side), and builds a bank of tap switches on each side with the SEL lines across the array on met5. It reports the resistance of every tap line and link from its own shapes, and the solver takes that model. The contact resistance inside the device cells comes from signoff's extraction of small probe cells (`make contacts`, design/cell_contacts.yaml), and `python -m hubris.checks.wire_res` compares every route with the rc extraction of the whole cell.
 
+The OTA starts from a hand seed. `make gmid` sweeps nfet_01v8 and pfet_01v8 at the five corners in ngspice into gm/ID tables (build/gmid, one CSV per device and corner, one 10 um finger over L, Vgs and Vds, with gm, gds, Cgg, the drain's capacitance and the gate-referred noise at 10 kHz and 10 MHz). `make seed` sizes ota_core from those tables and the design values into design/ota_seed.yaml, with the noise budget, loop crossings, DC gain, headroom and supply current per corner in doc/studies/ota_seed.md. Both files are generated and name their generator. The seed is a prediction, and the benches of the OTA issues hold the rows.
+
 ## Fresh machine
 
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into `.venv`, builds every netlist and layout from source and runs the sign-off (the main job) |
-| `make test` | installs what it needs, builds the netlist, the layout and its extraction, and runs the tests |
+| `make test` | installs what it needs, builds the gm/ID tables, the netlist, the layout and its extraction, and runs the tests |
 
-`make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
+`make gmid` builds the tables and `make seed` reruns the seed from them. `make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
 
 ## Sign-off
 
@@ -28,15 +30,15 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 | Magic, Netgen | layout generation, extraction and LVS (extraction and LVS run by signoff) |
 | KLayout | the kit's DRC deck (run by signoff) |
 | sky130A in $PDK_ROOT | device models and Magic's device generators |
-| Python 3.11 | the `hubris` package, with jinja2, PyYAML, NumPy, SymPy, Matplotlib and pytest from PyPI |
+| Python 3.11 | the `hubris` package, with jinja2, PyYAML, NumPy, SymPy, Matplotlib, spicelib (batch ngspice runs) and pytest from PyPI |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spec/, signoff/ | the locked specification, the sign-off configuration and the open items |
-| design/ | design values, and the solver's output (generated) |
-| hubris/ | specification loader, gain-law study, solver, network topology and netlist rendering |
+| design/ | design values, and the solver's and the seed's output (generated) |
+| hubris/ | specification loader, gain-law study, solver, network topology, netlist rendering, gm/ID tables, loop model and OTA seed |
 | hubris/layout/ | the gain network's placer and router (Magic Tcl), its wire-resistance model and the contact probe |
 | hubris/checks/ | the wire-resistance check against the rc extraction |
 | templates/ | jinja2 SPICE templates |
