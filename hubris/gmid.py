@@ -1,11 +1,4 @@
-"""gm/ID tables of nfet_01v8 and pfet_01v8, swept in ngspice at the specification's corners.
-
-One ngspice run covers one device, corner and length: every Vgs and Vds point gets an
-operating point and a noise analysis, and the control script appends one line per point.
-Workers run in their own folders under build/gmid/runs, and each table is one CSV per
-device and corner. A lookup scales the reference finger to the asked width and never
-extrapolates.
-"""
+"""gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice at every corner, and their lookup."""
 
 import argparse
 import bisect

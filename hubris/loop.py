@@ -1,12 +1,4 @@
-"""Loop gain of the integrator's half circuit, broken at the OTA input.
-
-The pair's gm drives the output node (C_L) through the folding node's pole, C_int feeds
-the output back to the summing node X, and X has C_s and the conductance G_par of the
-network and the DAC behind SW1 (zero with SW1 open):
-
-    T(s) = gm C_int / (G_par (C_int + C_L) + s (C_s (C_int + C_L) + C_int C_L))
-           / (1 + s / w_fold)
-"""
+"""Loop gain of the integrator's half circuit, broken at the OTA input."""
 
 import cmath
 import math
@@ -25,6 +17,12 @@ class LoopError(ValueError):
 
 @dataclass(frozen=True)
 class Loop:
+    """T(s) = gm C_int / (G_par (C_int + C_L) + s (C_s (C_int + C_L) + C_int C_L)) / (1 + s/w_fold)
+
+    The pair's gm drives the output (C_L) through the folding node's pole, and C_int feeds
+    the output back to the summing node, which has C_s and G_par (zero with SW1 open).
+    """
+
     gm: float         # S
     g_par: float      # S, summing node to AC ground
     c_s: float        # F, summing node

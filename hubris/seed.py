@@ -1,10 +1,4 @@
-"""Hand seed of ota_core from the design values and the gm/ID tables.
-
-The pair is sized for the loop's crossing at code 31 with SW1 closed, then p, the pair's
-area, length and current and the cascode current are chosen together for the noise row
-within the supply row. Every other device is sized at tt from its own gm/ID and then
-looked up at each corner at its fixed width and current.
-"""
+"""Hand seed of ota_core from the design values and the gm/ID tables."""
 
 import argparse
 import concurrent.futures
@@ -66,6 +60,42 @@ def degenerated_noise(gm, noise_v, r_ohm, temp_c):
     device = gm * noise_v / loop
     resistor = math.sqrt(4 * BOLTZMANN * (temp_c + KELVIN) / r_ohm) * gm * r_ohm / loop
     return math.hypot(device, resistor)
+
+
+# OTA
+
+def output_resistance(pair_gds, sink_gm, sink_gds, r_s, r_switch, ncas_gm, ncas_gds,
+                      pcas_gm, pcas_gds, top_gds):
+    """Folded-cascode output resistance, NMOS side in parallel with PMOS side."""
+    sink = (1 + sink_gm * r_s) / sink_gds + r_s
+    node = 1 / (1 / sink + pair_gds) + r_switch
+    down = 1 / ncas_gds + (1 + ncas_gm / ncas_gds) * node
+    up = 1 / pcas_gds + (1 + pcas_gm / pcas_gds) / top_gds
+    return 1 / (1 / down + 1 / up)
+
+
+def fold_pole_hz(ncas_gm, r_switch, c_fold, c_source):
+    """Folding node's pole from its open-circuit time constants.
+
+    The folding node sees the output chopper's switch in series with the cascode's 1/gm,
+    and the cascode's source sees 1/gm alone.
+    """
+    tau = (r_switch + 1 / ncas_gm) * c_fold + c_source / ncas_gm
+    return 1 / (2 * math.pi * tau)
+
+
+def degeneration_length(w_um, ohm):
+    """Length of one xhigh_po device of this width nearest to ohm, on a 0.01 um grid."""
+    low, high = solver.MIN_LENGTH_UM, 1000.0
+    if solver.device_ohm(w_um, low) > ohm:
+        raise SeedError(f"{ohm:.0f} ohm is below the shortest xhigh_po device of w {w_um} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if solver.device_ohm(w_um, middle) < ohm:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 2)
 
 
 # Rows
@@ -518,8 +548,7 @@ def evaluate(design, tables, network, probes, corner, devices, r_s):
     c_s = p_pair.cgg + chop_in["c_on"] + chop_in["c_off"] + rz["c_on"]
     c_fold = p_pair.cdd + points["sink"][1].cdd + chop_out["c_on"] / 2 + chop_out["c_off"]
     c_source = ncas.cgg + chop_out["c_on"] / 2 + chop_out["c_off"]
-    tau = (chop_out["ohm"] + 1 / ncas.gm) * c_fold + c_source / ncas.gm
-    fold_hz = 1 / (2 * math.pi * tau)
+    fold_hz = fold_pole_hz(ncas.gm, chop_out["ohm"], c_fold, c_source)
 
     g_d = 1 / (design.r_d_per_r_ref * network.r_ref)
     r_common = rz["ohm"] + network.solution.wire.common_ohm
@@ -542,11 +571,9 @@ def evaluate(design, tables, network, probes, corner, devices, r_s):
 
     # DC gain of the OTA
     s_point = points["sink"][1]
-    sink_out = (1 + s_point.gm * r_s) / s_point.gds + r_s
-    node = 1 / (1 / sink_out + p_pair.gds) + chop_out["ohm"]
-    down = 1 / ncas.gds + (1 + ncas.gm / ncas.gds) * node
-    up = 1 / pcas.gds + (1 + pcas.gm / pcas.gds) / points["top"][1].gds
-    dc_gain_db = 20 * math.log10(p_pair.gm / (1 / down + 1 / up))
+    dc_gain_db = 20 * math.log10(p_pair.gm * output_resistance(
+        p_pair.gds, s_point.gm, s_point.gds, r_s, chop_out["ohm"], ncas.gm, ncas.gds,
+        pcas.gm, pcas.gds, points["top"][1].gds))
 
     # noise at 10 kHz, code 16
     r_a, r_b = network.resistances(REFERENCE_CODE, switches["tap"]["ohm"])
@@ -555,9 +582,12 @@ def evaluate(design, tables, network, probes, corner, devices, r_s):
     top_point = points["top"][1]
     top_i = top_point.gm * top_point.noise_10k
     pair_v = math.sqrt(2) * p_pair.noise_10k
-    folding_v = math.sqrt(2) * math.hypot(sink_i, top_i) / p_pair.gm
-    ota_v = math.hypot(pair_v, folding_v)
-    switch_v = series_noise(rz["ohm"] + network.solution.wire.common_ohm + chop_in["ohm"], t)
+    sinks_v = math.sqrt(2) * sink_i / p_pair.gm
+    tops_v = math.sqrt(2) * top_i / p_pair.gm
+    ota_v = math.sqrt(pair_v ** 2 + sinks_v ** 2 + tops_v ** 2)
+    sw1_v = series_noise(rz["ohm"] + network.solution.wire.common_ohm, t)
+    chopper_v = series_noise(chop_in["ohm"], t)
+    switch_v = math.hypot(sw1_v, chopper_v)
     net_v = network_noise(1 / r_a, 1 / r_b, t)
     total = math.sqrt(net_v ** 2 + (gain * ota_v) ** 2 + (gain * switch_v) ** 2)
     dac_v = math.sqrt(2 * 4 * BOLTZMANN * (t + KELVIN) * g_d) / (1 / r_a - 1 / r_b)
@@ -572,10 +602,10 @@ def evaluate(design, tables, network, probes, corner, devices, r_s):
         "loops": loops,
         "fold_hz": fold_hz,
         "c_s": c_s, "c_int": c_int, "c_load": c_load,
-        "noise": {"network": net_v, "pair": pair_v, "folding": folding_v, "ota": ota_v,
-                  "ota_referred": gain * ota_v, "switches": switch_v,
-                  "switches_referred": gain * switch_v, "total": total, "dac": dac_v,
-                  "gain": gain},
+        "noise": {"network": net_v, "pair": pair_v, "sinks": sinks_v, "tops": tops_v,
+                  "ota": ota_v, "ota_referred": gain * ota_v, "sw1": sw1_v,
+                  "chopper_in": chopper_v, "switches_referred": gain * switch_v,
+                  "total": total, "dac": dac_v, "gain": gain},
         "rows": {"dc_gain": dc_gain_db, "ugbw": lowest_ugbw / 1e6,
                  "phase_margin": lowest_pm, "noise_10k": total * 1e9,
                  "supply_current": supply_ua},
@@ -674,9 +704,11 @@ def seed_data(design, networks, best, corners, tables_hash, limits, searched, qu
                          "l_um": device.l_um, "fingers": device.fingers,
                          "current_ua": _round(device.current_a * 1e6), "count": device.count,
                          "role": device.role}
+    l_um = degeneration_length(design.degeneration["w_um"], best.r_s)
     devices["sink"]["degeneration"] = {
         "model": design.degeneration["model"], "w_um": design.degeneration["w_um"],
-        "ohm": _round(best.r_s)}
+        "l_um": l_um, "ohm": _round(best.r_s),
+        "drawn_ohm": _round(solver.device_ohm(design.degeneration["w_um"], l_um))}
     for name, switch in design.switches.items():
         devices[name] = {"model": switch.model, "w_um": switch.w_um, "l_um": switch.l_um,
                          "fingers": switch.fingers, "current_ua": 0.0,
@@ -784,7 +816,9 @@ def study_text(data, corners):
         lines.append(f"| {name} | {device['model']} | {device['w_um']:g} | {device['l_um']:g} "
                      f"| {device['fingers']} | {device['current_ua']:g} | {device['count']} |")
     degeneration = data["devices"]["sink"]["degeneration"]
-    lines += ["", f"Each sink has {degeneration['ohm']:.0f} ohm of source degeneration.", "",
+    lines += ["", f"Each sink has {degeneration['ohm']:.0f} ohm of source degeneration, one "
+              f"{degeneration['model']} of l = {degeneration['l_um']:g} um "
+              f"({degeneration['drawn_ohm']:.0f} ohm at tt).", "",
               "## Noise at 10 kHz, code 16", "",
               "Contributions in nV/rtHz at the input. The OTA and switch lines are multiplied "
               "by the noise gain, and the DAC's own resistor noise is reported beside the "
@@ -792,8 +826,11 @@ def study_text(data, corners):
               "| contribution | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]
     rows = [("network", "network"), ("input pair, at the OTA input", "pair"),
-            ("sinks and top sources, at the OTA input", "folding"),
+            ("folding sinks with degeneration, at the OTA input", "sinks"),
+            ("top sources, at the OTA input", "tops"),
             ("OTA total, times the noise gain", "ota_referred"),
+            ("SW1 and its wiring, at the OTA input", "sw1"),
+            ("input chopper, at the OTA input", "chopper_in"),
             ("SW1 and input chopper, times the noise gain", "switches_referred"),
             ("total", "total"), ("DAC resistors (beside the row)", "dac")]
     def row(label, cell):

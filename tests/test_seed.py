@@ -5,7 +5,7 @@ import pytest
 import yaml
 from spice_runner import run_ngspice
 
-from hubris import gmid, seed
+from hubris import gmid, seed, solver
 from hubris.gmid import Tables
 from hubris.loop import Loop, crossing
 from hubris.seed import (BOLTZMANN, KELVIN, SeedError, degenerated_noise, headroom_misses,
@@ -52,6 +52,37 @@ def test_degenerated_noise_limits():
     assert degenerated_noise(gm, 0.0, 1e6, 27) == pytest.approx(resistor, rel=1e-3)
     # gm R = 1 halves the device's share
     assert degenerated_noise(gm, noise_v, 500, 27) >= gm * noise_v / 2
+
+
+# OTA
+
+def test_output_resistance_against_hand_value():
+    # every ro 100 kohm, every gm 1 mS, no degeneration or switch:
+    # down = ro + (1 + gm ro)(ro || ro) = 5.15 Mohm, up = ro + (1 + gm ro) ro = 10.2 Mohm
+    hand = 1 / (1 / 5.15e6 + 1 / 10.2e6)
+    ohm = seed.output_resistance(1e-5, 1e-3, 1e-5, 0.0, 0.0, 1e-3, 1e-5, 1e-3, 1e-5, 1e-5)
+    assert ohm == pytest.approx(hand, rel=1e-9)
+    # 1 kohm of degeneration lifts the sink to (1 + gm R) ro + R = 201 kohm
+    sink = 201e3
+    down = 1e5 + 101 * (1 / (1 / sink + 1e-5) + 50)
+    hand = 1 / (1 / down + 1 / 10.2e6)
+    ohm = seed.output_resistance(1e-5, 1e-3, 1e-5, 1e3, 50.0, 1e-3, 1e-5, 1e-3, 1e-5, 1e-5)
+    assert ohm == pytest.approx(hand, rel=1e-9)
+
+
+def test_fold_pole_against_hand_value():
+    # 1/gm = 1 kohm with 100 ohm of switch: 1.1 kohm x 1 pF + 1 kohm x 0.1 pF = 1.2 ns
+    assert seed.fold_pole_hz(1e-3, 100.0, 1e-12, 0.1e-12) == pytest.approx(
+        1 / (2 * math.pi * 1.2e-9), rel=1e-9)
+
+
+def test_degeneration_length():
+    # sheet 2000 ohm, w 5.73 um: about 353 ohm per um of body plus two 26 ohm heads
+    l_um = seed.degeneration_length(5.73, 909.0)
+    assert l_um == pytest.approx(0.059 + (909 - 52) / 353, abs=0.05)
+    assert solver.device_ohm(5.73, l_um) == pytest.approx(909, abs=2)
+    with pytest.raises(SeedError, match="below the shortest"):
+        seed.degeneration_length(5.73, 100.0)
 
 
 # rows and corners

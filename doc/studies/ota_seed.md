@@ -20,7 +20,7 @@ Each device is looked up in the tables at its own width, current and Vds. The sw
 | chopper_in | sky130_fd_pr__nfet_01v8 | 120 | 0.15 | 24 | 0 | 4 |
 | chopper_out | sky130_fd_pr__nfet_01v8 | 20 | 0.15 | 4 | 0 | 4 |
 
-Each sink has 909 ohm of source degeneration.
+Each sink has 909 ohm of source degeneration, one sky130_fd_pr__res_xhigh_po_5p73 of l = 2.49 um (910 ohm at tt).
 
 ## Noise at 10 kHz, code 16
 
@@ -30,8 +30,11 @@ Contributions in nV/rtHz at the input. The OTA and switch lines are multiplied b
 |---|---|---|---|---|---|
 | network | 19.05 | 22.42 | 16.56 | 19.12 | 18.99 |
 | input pair, at the OTA input | 5.86 | 6.73 | 5.02 | 5.85 | 5.86 |
-| sinks and top sources, at the OTA input | 5.05 | 6.21 | 4.01 | 5.05 | 5.05 |
+| folding sinks with degeneration, at the OTA input | 4.58 | 5.65 | 3.62 | 4.58 | 4.58 |
+| top sources, at the OTA input | 2.13 | 2.60 | 1.73 | 2.14 | 2.12 |
 | OTA total, times the noise gain | 29.14 | 35.17 | 23.91 | 29.23 | 29.04 |
+| SW1 and its wiring, at the OTA input | 1.10 | 1.45 | 0.86 | 1.13 | 1.08 |
+| input chopper, at the OTA input | 0.55 | 0.75 | 0.41 | 0.57 | 0.53 |
 | SW1 and input chopper, times the noise gain | 4.64 | 6.25 | 3.54 | 4.78 | 4.52 |
 | total | 35.13 | 42.17 | 29.30 | 35.26 | 34.99 |
 | DAC resistors (beside the row) | 10.38 | 12.26 | 8.99 | 10.42 | 10.34 |
