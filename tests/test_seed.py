@@ -226,7 +226,16 @@ def committed(tmp_path_factory):
     networks = seed.solve_networks(DESIGN, [data["choice"]["p"]])
     candidate = seed.assess(design, Tables(BUILT), networks, probes, spec.corners,
                             seed.row_limits(spec), data["choice"])
-    return data, candidate
+    return data, candidate, probes
+
+
+def test_switch_probe_at_tt_matches_the_design_values(committed):
+    # The solver takes r_on from design/ct_integrator.yaml, measured once at tt by
+    # tests/cases/solver_switch_ron.sp; the seed's own probe must read the same.
+    _, _, probes = committed
+    design = yaml.safe_load(DESIGN.read_text())["gain_network"]
+    assert probes["tt"]["tap"]["ohm"] == pytest.approx(design["tap_switch"]["r_on_ohm"], rel=0.02)
+    assert probes["tt"]["rz"]["ohm"] == pytest.approx(design["rz_switch"]["r_on_ohm"], rel=0.02)
 
 
 def test_seed_names_the_built_tables():
@@ -235,7 +244,7 @@ def test_seed_names_the_built_tables():
 
 
 def test_seed_figures_follow_from_its_choice(committed):
-    data, candidate = committed
+    data, candidate, _ = committed
     assert not candidate.refused
     for corner, figures in data["corners"].items():
         rows = candidate.corners[corner]["rows"]
