@@ -85,7 +85,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - whole devices in R_A's fixed part break THD
      - serious (stretch row)
      - every whole device of R_A's fixed part is a two-by-two series-parallel group
-     - The groups are built (hubris/network.py and the layout). The solver's third-harmonic estimate is hubris:part:thd_estimate and the THD bench is hubris:stretch:thd_1k.
+     - The groups are built (hubris/network.py and the layout). The solver's third-harmonic estimate is not built and stands in hubris:part:unit_solver and the THD bench is hubris:stretch:thd_1k.
    * - 16
      - the bench DAC had no conductance
      - serious
