@@ -25,12 +25,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the output chopper could not conduct at 0.9 V
      - serious
      - chopper at the folding nodes
-     - not built yet: hubris:cell:ota_core
+     - templates/ota_core.spice.j2 puts the output chopper's NMOS switches between the folding nodes and the NMOS cascodes. benches/loopgain.sp runs every loop in both chopper states, and the sign-off run of 2026-12-22 read the same figures in both states at every corner (at ss 125 C, 81.0 dB of DC gain and 25.6 MHz at code 31 in each state). The layout is hubris:cell:ota_core.
    * - 4
      - the loop gain crosses 0 dB twice
      - serious
      - last falling crossing, exactly one above 1 MHz
-     - not built yet: ct_integrator:spec:ugbw
+     - benches/loopgain_post.py reads every loop at its last falling crossing. It fails the run when two or more falling crossings lie above 1 MHz, or when the loop is still above 0 dB at the top of the sweep. A loop that stays below 0 dB above 1 MHz has no unity-gain frequency there and reads 0 MHz with no margin, so a low crossing is never read as the loop's. tests/test_loopgain_post.py tries a rising crossing at 1.5 kHz with a falling one at 30 MHz, none and two above 1 MHz, crossings at 0.95 and 1.05 MHz, a falling crossing below 1 MHz and a loop above 0 dB at 1 GHz, and checks the probe on a two-pole macromodel against hand values.
    * - 5
      - the tool's data flow had a cycle through extraction
      - serious
@@ -65,12 +65,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the loop-gain bench ran only in its easiest state
      - serious
      - codes 0, 16 and 31 with RZ high and once with RZ low
-     - not built yet: ct_integrator:spec:phase_margin
+     - Set-up B of benches/loopgain.sp runs the four states in both chopper states, and ugbw and phase_margin take the lowest of the eight. In the sign-off run of 2026-12-22 at ss 125 C the lowest crossing was code 31 (25.6 MHz) and the lowest margin RZ low (62.5 degrees). The rows' own items wait for the layouts (ct_integrator:spec:ugbw, phase_margin).
    * - 12
      - input-pair headroom at ff -40 C
      - serious
      - input common mode 0.40 V and the smaller pair
-     - The seed checks every device's Vds against Vdsat + 50 mV at every corner (tests/test_seed.py flags a device 49 mV above). The crossings study is hubris:study:crossings.
+     - The seed checks every device's Vds against Vdsat + 50 mV at every corner (tests/test_seed.py flags a device 49 mV above). The drawn OTA at ff -40 C gave 88.7 dB of DC gain and 42.5 MHz at code 31 in the sign-off run of 2026-12-22. The crossings study is hubris:study:crossings.
    * - 13
      - the gain_unit_open fault could escape
      - serious
@@ -100,12 +100,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the folding sinks had 0.05 V of headroom
      - serious
      - folding nodes near 0.55 V, 0.2 V across the degeneration
-     - The seed's headroom check at every corner, with its test in tests/test_seed.py. The DC gain bench is ct_integrator:spec:dc_gain.
+     - The seed's headroom check at every corner, with its test in tests/test_seed.py. The loop-gain bench read a DC gain of 81.0 dB at ss 125 C and 85.2 dB or more at the other corners on the schematic (sign-off run of 2026-12-22). The row's own item waits for the layouts (ct_integrator:spec:dc_gain).
    * - 19
      - the loop's plateau at code 31 is gm R_par, not 4 to 6
      - serious
      - code 31 with SW1 closed sizes gm
-     - The seed's loop model (hubris/loop.py) with the plateau, checked against an ngspice macromodel of the same loop at the seed's code 31 point at ss 125 C (tests/test_seed.py) and at two more points (tests/test_loop.py). The bench is ct_integrator:spec:ugbw.
+     - The seed's loop model (hubris/loop.py) with the plateau, checked against an ngspice macromodel of the same loop at the seed's code 31 point at ss 125 C (tests/test_seed.py) and at two more points (tests/test_loop.py). Set-up B of benches/loopgain.sp runs code 31 at every corner with the extracted gain network, whose summing-node wiring adds 1.2 pF that the seed left out. The seed's devices reached 22.1 MHz there at ss 125 C, and the drawn changes of design/ct_integrator.yaml (ota.drawn) reach 25.6 MHz (sign-off run of 2026-12-22).
    * - 20
      - the noise cross-check dropped the DAC's conductance
      - serious

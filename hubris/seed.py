@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from hubris import gmid, ngspice, solver
+from hubris import gmid, ngspice, solver, yamlfile
 from hubris.gmid import GmidError, Tables
 from hubris.loop import Loop, LoopError, crossing
 from hubris.spec import SpecError, load_spec
@@ -146,25 +146,11 @@ def row_limits(spec):
 # Design file
 
 def _load_yaml(path):
-    path = Path(path)
-    try:
-        tree = yaml.safe_load(path.read_text(encoding="utf-8"))
-    except OSError as error:
-        raise SeedError(f"{path}: cannot read ({error.strerror or error})") from None
-    except yaml.YAMLError as error:
-        raise SeedError(f"{path}: garbled YAML ({error})") from None
-    if not isinstance(tree, dict):
-        raise SeedError(f"{path}: not a mapping")
-    return tree
+    return yamlfile.read(path, SeedError)
 
 
 def _get(tree, dotted, path):
-    node = tree
-    for key in dotted.split("."):
-        if not isinstance(node, dict) or key not in node:
-            raise SeedError(f"{path}: missing key {dotted}")
-        node = node[key]
-    return node
+    return yamlfile.lookup(tree, dotted, path, SeedError)
 
 
 def _number(tree, dotted, path, positive=True):

@@ -1,0 +1,311 @@
+import cmath
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+from spice_runner import run_ngspice
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "loopgain_post.py"
+spec = importlib.util.spec_from_file_location("loopgain_post", SCRIPT)
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+# ac dec 10 1 1e9, as in the bench
+FREQUENCIES = [10 ** (step / 10) for step in range(91)]
+CURRENT_RETURN = 1e9
+
+
+def pole(f_hz, p_hz):
+    return 1 / (1 + 1j * f_hz / p_hz)
+
+
+def single_pole(t0, p_hz):
+    return [t0 * pole(f, p_hz) for f in FREQUENCIES]
+
+
+def two_pole(t0, p1_hz, p2_hz):
+    return [t0 * pole(f, p1_hz) * pole(f, p2_hz) for f in FREQUENCIES]
+
+
+# 80 dB, crossing near 20 MHz, margin near 90 degrees
+NOMINAL = single_pole(1e4, 2e3)
+
+
+def voltage_return(gain):
+    """Tv that gives the loop gain together with the fixed current return."""
+    return (1 + gain * (CURRENT_RETURN + 2)) / (CURRENT_RETURN - gain)
+
+
+def write_returns(path, frequencies, columns):
+    names = list(columns)
+    lines = [" ".join(["frequency"] + [name for name in names for _ in range(2)])]
+    for row, f_hz in enumerate(frequencies):
+        fields = [repr(f_hz)]
+        for name in names:
+            fields += [repr(columns[name][row].real), repr(columns[name][row].imag)]
+        lines.append(" ".join(fields))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+LOOPS = ("a", "cm") + tuple(post.INTEGRATOR.values())
+
+
+def write_state(folder, flag, loops):
+    for case, name in post.INTEGRATOR.items():
+        columns = {"a": loops["a"], "cm": loops["cm"], "b": loops[name]}
+        voltage = {column: [voltage_return(gain) for gain in gains]
+                   for column, gains in columns.items()}
+        current = {column: [complex(CURRENT_RETURN)] * len(gains)
+                   for column, gains in columns.items()}
+        write_returns(folder / f"loop_v_{flag}_{case}", FREQUENCIES, voltage)
+        write_returns(folder / f"loop_i_{flag}_{case}", FREQUENCIES, current)
+
+
+def write_design(folder, cha=None, chb=None):
+    for flag, changes in (("1", cha), ("0", chb)):
+        write_state(folder, flag, {name: NOMINAL for name in LOOPS} | (changes or {}))
+
+
+def printed(capsys, monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def replace_field(path, row, column, text):
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[column] = text
+    lines[row] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# combination
+
+def test_loop_gain_by_hand():
+    assert post.loop_gain(3, 5) == pytest.approx(1.4, rel=1e-12)
+    gain = 250 * cmath.exp(-1j * math.radians(100))
+    assert post.loop_gain(voltage_return(gain), CURRENT_RETURN) == pytest.approx(gain, rel=1e-9)
+    with pytest.raises(post.PostError):
+        post.loop_gain(-3, 1)
+
+
+# crossings
+
+def test_single_pole_crossing_and_margin(tmp_path):
+    write_design(tmp_path)
+    result = post.figures(tmp_path)
+    f_hz = 2e3 * math.sqrt(1e4 ** 2 - 1)
+    assert result["ugbw_mhz"] == pytest.approx(f_hz / 1e6, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(f_hz / 2e3)), abs=0.1)
+    assert result["dc_gain_db"] == pytest.approx(80, abs=1e-3)
+
+
+def test_rising_crossing_below_1mhz_is_passed_over():
+    # 0 dB rising at 1.5 kHz, then two poles bring it down through 0 dB at 30 MHz
+    gains = [1j * f / 1.5e3 * pole(f, 150e3) * pole(f, 300e3) for f in FREQUENCIES]
+    assert abs(gains[0]) < 1
+    f_hz, margin = post.integrator_crossing(FREQUENCIES, gains, "a")
+    assert f_hz == pytest.approx(30e6, rel=0.01)
+    expected = 180 + 90 - math.degrees(math.atan(30e6 / 150e3) + math.atan(30e6 / 300e3))
+    assert margin == pytest.approx(expected, abs=0.1)
+
+
+def test_falling_crossing_below_1mhz_is_passed_over():
+    # a doublet at 0.5 and 5 MHz takes the gain back over 0 dB after a first crossing near 250 kHz
+    gains = [1e4 * pole(f, 20.0) * (pole(f, 5e6) / pole(f, 500e3)) ** 2 for f in FREQUENCIES]
+    low, high = post.falling_crossings(FREQUENCIES, gains)
+    assert low[0] < 1e6 < high[0]
+    assert post.integrator_crossing(FREQUENCIES, gains, "code0") == high
+
+
+def test_no_crossing_above_1mhz(tmp_path, monkeypatch, capsys):
+    # the loop falls through 0 dB at 0.5 MHz, so it has no unity-gain frequency above 1 MHz
+    slow = single_pole(1e4, 50.0)
+    assert post.integrator_crossing(FREQUENCIES, slow, "code31") == post.NO_CROSSING
+
+    write_design(tmp_path, chb={"code31": slow})
+    result = printed(capsys, monkeypatch, tmp_path)
+    assert result["ugbw_mhz"] == 0.0
+    assert result["ugbw_mhz_code31_chb"] == 0.0
+    assert "pm_deg" not in result and "pm_deg_code31_chb" not in result
+    assert result["pm_deg_code31_cha"] > 80
+
+
+def test_loop_above_0db_at_the_top_of_the_sweep():
+    # no falling crossing anywhere, and still 20 dB at 1 GHz
+    fast = single_pole(1e7, 1e3)
+    assert abs(fast[-1]) > 1
+    with pytest.raises(post.PostError, match="0 falling 0 dB crossings above 1 MHz"):
+        post.integrator_crossing(FREQUENCIES, fast, "open")
+    with pytest.raises(post.PostError, match="above 0 dB"):
+        post.last_crossing(FREQUENCIES, fast, "CMFB loop")
+
+
+def test_no_crossing_anywhere_exits_1_when_above_0db(tmp_path, monkeypatch, capsys):
+    write_design(tmp_path, cha={"open": single_pole(1e7, 1e3)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    assert "open cha" in capsys.readouterr().err
+
+
+def test_two_crossings_above_1mhz():
+    # a doublet lifts the gain back over 0 dB between 5 and 50 MHz
+    gains = [1e4 * pole(f, 200.0) * (pole(f, 50e6) / pole(f, 5e6)) ** 2 for f in FREQUENCIES]
+    crossings = post.falling_crossings(FREQUENCIES, gains)
+    assert len([f_hz for f_hz, _ in crossings if f_hz > 1e6]) == 2
+    with pytest.raises(post.PostError):
+        post.integrator_crossing(FREQUENCIES, gains, "code0")
+
+
+@pytest.mark.parametrize("f_hz", [0.95e6, 1.05e6])
+def test_crossing_next_to_the_1mhz_limit(f_hz):
+    gains = single_pole(1e4, f_hz / 1e4)
+    [(crossing_hz, _)] = post.falling_crossings(FREQUENCIES, gains)
+    assert crossing_hz == pytest.approx(f_hz, rel=1e-3)
+    if f_hz < 1e6:
+        assert post.integrator_crossing(FREQUENCIES, gains, "a") == post.NO_CROSSING
+    else:
+        assert post.integrator_crossing(FREQUENCIES, gains, "a")[0] == crossing_hz
+
+
+def test_margin_sense():
+    # integrator with a delay worth 30 degrees at its 20 MHz crossing, so the phase there is -120
+    delay_s = 1 / (12 * 20e6)
+    gains = [20e6 / (1j * f) * cmath.exp(-2j * math.pi * f * delay_s) for f in FREQUENCIES]
+    f_hz, margin = post.integrator_crossing(FREQUENCIES, gains, "open")
+    assert f_hz == pytest.approx(20e6, rel=1e-3)
+    assert margin == pytest.approx(60, abs=0.5)
+
+
+# worst chopper state
+
+WORSE = {
+    "ugbw_mhz": ("code16", single_pole(1e4, 1e3), "ugbw_mhz_code16"),
+    "pm_deg": ("code16", two_pole(1e4, 2e3, 20e6), "pm_deg_code16"),
+    "dc_gain_db": ("a", single_pole(1e3, 20e3), "dc_gain_db"),
+    "cmfb_pm_deg": ("cm", two_pole(1e4, 2e3, 20e6), "cmfb_pm_deg"),
+}
+
+
+@pytest.mark.parametrize("worse, better", [("cha", "chb"), ("chb", "cha")])
+@pytest.mark.parametrize("figure", sorted(WORSE))
+def test_worse_state_is_reported(tmp_path, monkeypatch, capsys, figure, worse, better):
+    loop, gains, name = WORSE[figure]
+    write_design(tmp_path, **{worse: {loop: gains}})
+    result = printed(capsys, monkeypatch, tmp_path)
+    assert result[figure] == result[f"{name}_{worse}"]
+    assert result[figure] < result[f"{name}_{better}"] - 5
+
+
+# refused returns
+
+def drop_column(folder):
+    columns = {"a": NOMINAL, "cm": NOMINAL}
+    write_returns(folder / "loop_v_1_31", FREQUENCIES,
+                  {name: [voltage_return(gain) for gain in gains] for name, gains in columns.items()})
+
+
+def shift_frequencies(folder):
+    columns = {name: [complex(CURRENT_RETURN)] * len(FREQUENCIES) for name in post.COLUMNS}
+    write_returns(folder / "loop_i_0_0", [1.001 * f for f in FREQUENCIES], columns)
+
+
+DAMAGE = {
+    "missing_file": (lambda folder: (folder / "loop_i_0_32").unlink(), "loop_i_0_32"),
+    "missing_column": (drop_column, "no column b"),
+    "garbled_number": (lambda folder: replace_field(folder / "loop_v_1_16", 5, 3, "1.2.3e4"),
+                       "not a number"),
+    "nan": (lambda folder: replace_field(folder / "loop_i_1_0", 40, 6, "nan"), "not finite"),
+    "empty_file": (lambda folder: (folder / "loop_v_0_31").write_text(""), "empty"),
+    "wrong_header": (lambda folder: replace_field(folder / "loop_v_0_16", 0, 0, "hertz"),
+                     "header"),
+    "frequencies_differ": (shift_frequencies, "share their frequencies"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(DAMAGE))
+def test_damaged_returns_fail(tmp_path, damage):
+    write_design(tmp_path)
+    change, message = DAMAGE[damage]
+    change(tmp_path)
+    with pytest.raises(post.PostError, match=message):
+        post.figures(tmp_path)
+
+
+def test_missing_file_exits_1(tmp_path, monkeypatch, capsys):
+    write_design(tmp_path)
+    (tmp_path / "loop_v_1_0").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    assert "loop_v_1_0" in capsys.readouterr().err
+
+
+# macromodel through the probe
+
+MACROMODEL = {
+    "gm1": 1e-3,
+    "r1": 200e3,
+    "c1": 16e-12,
+    "gm2": 1e-3,
+    "r2": 20e3,
+    "c2": 0.25e-12,
+    "rf": 10e3,
+    "rg": 10e3,
+}
+
+
+def hand_loop(gm1, r1, c1, gm2, r2, c2, rf, rg):
+    """T0, p1 and p2 with the feedback network loading the second stage."""
+    r_out = r2 * (rf + rg) / (r2 + rf + rg)
+    beta = rg / (rf + rg)
+    return gm1 * r1 * gm2 * r_out * beta, 1 / (2 * math.pi * r1 * c1), 1 / (2 * math.pi * r_out * c2)
+
+
+def hand_crossing_hz(t0, p1_hz, p2_hz):
+    low, high = p1_hz, 1e12
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if t0 ** 2 > (1 + (middle / p1_hz) ** 2) * (1 + (middle / p2_hz) ** 2):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def test_macromodel_probe_matches_hand_values(tmp_path):
+    _, log = run_ngspice("loopgain_macromodel.sp", tmp_path,
+                         **{name: repr(value) for name, value in MACROMODEL.items()})
+    assert (tmp_path / "loop_v_1").is_file() and (tmp_path / "loop_i_1").is_file(), log
+    frequencies, voltage = post.read_returns(tmp_path / "loop_v_1")
+    current_frequencies, current = post.read_returns(tmp_path / "loop_i_1")
+    assert current_frequencies == frequencies
+    gains = [post.loop_gain(v, i) for v, i in zip(voltage["a"], current["a"])]
+
+    t0, p1_hz, p2_hz = hand_loop(**MACROMODEL)
+    f_hz = hand_crossing_hz(t0, p1_hz, p2_hz)
+    pm_deg = 180 - math.degrees(math.atan(f_hz / p1_hz) + math.atan(f_hz / p2_hz))
+    assert 30e6 < f_hz < 60e6 and 50 < pm_deg < 70
+
+    assert post.gain_at(frequencies, gains, 1.0, "a") == pytest.approx(20 * math.log10(t0), abs=1)
+    crossing_hz, margin = post.integrator_crossing(frequencies, gains, "a")
+    assert crossing_hz == pytest.approx(f_hz, rel=0.02)
+    assert margin == pytest.approx(pm_deg, abs=2)
+
+    # A flipped sign would put the margin 180 degrees away, well clear of 180 - PM too.
+    assert abs(margin - (180 - pm_deg)) > 20
+    _, flipped = post.falling_crossings(frequencies, [-gain for gain in gains])[-1]
+    assert flipped == pytest.approx(pm_deg + 180, abs=2)
+
+    # The single-ended probe of the CMFB loop reads the same loop.
+    single = [post.loop_gain(v, i) for v, i in zip(voltage["cm"], current["cm"])]
+    assert post.gain_at(frequencies, single, 1.0, "cm") == pytest.approx(20 * math.log10(t0),
+                                                                           abs=1)
+    single_hz, single_margin = post.last_crossing(frequencies, single, "cm")
+    assert single_hz == pytest.approx(f_hz, rel=0.02)
+    assert single_margin == pytest.approx(pm_deg, abs=2)
+
+    # The voltage return alone misses the loading of r2 by the network, by about 6 dB.
+    assert post.gain_at(frequencies, voltage["a"], 1.0, "a") > 20 * math.log10(t0) + 5

@@ -8,6 +8,8 @@ The layout generator (hubris/layout/gain_network.py) writes a Magic Tcl script t
 
 The OTA starts from a hand seed. `make gmid` sweeps nfet_01v8 and pfet_01v8 at the five corners in ngspice into gm/ID tables (build/gmid, one CSV per device and corner, one 10 um finger over L, Vgs and Vds, with gm, gds, Cgg, the drain's capacitance and the gate-referred noise at 10 kHz and 10 MHz). `make seed` sizes ota_core from those tables and the design values into design/ota_seed.yaml, with the noise budget, loop crossings, DC gain, headroom and supply current per corner in doc/studies/ota_seed.md. Both files are generated and name their generator. The seed is a prediction, and the benches of the OTA issues hold the rows.
 
+The drawn cells `ota_core`, `chopper_in` and `int_cap` are rendered from the seed by hubris/ota.py and the templates, with the changes to the seed listed under `ota.drawn` in design/ct_integrator.yaml (doc/ota_core.md describes the circuit). Their layouts are not drawn yet, so signoff holds their schematics to the loop-gain rows. benches/loopgain.sp breaks the loops with Tian's probe: ota_core in unity feedback for the DC gain and the CMFB loop, and the integrator loop at codes 0, 16 and 31 with RZ high and once with RZ low, each in both chopper states. benches/loopgain_post.py combines the two injections into the loop gain and reads each loop at its last falling 0 dB crossing. The benches take R_REF, R_D, the load and the common modes from build/netlist/bench_values.spice, which `make netlists` writes from the design files.
+
 ## Fresh machine
 
 | command | what it does |
@@ -38,10 +40,10 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 |---|---|
 | spec/, signoff/ | the locked specification, the sign-off configuration and the open items |
 | design/ | design values, and the solver's and the seed's output (generated) |
-| hubris/ | specification loader, gain-law study, solver, network topology, netlist rendering, gm/ID tables, loop model and OTA seed |
+| hubris/ | specification loader, gain-law study, solver, network topology, netlist rendering, gm/ID tables, loop model, OTA seed and the drawn OTA cells |
 | hubris/layout/ | the gain network's placer and router (Magic Tcl), its wire-resistance model and the contact probe |
 | hubris/checks/ | the wire-resistance check against the rc extraction |
 | templates/ | jinja2 SPICE templates |
 | benches/ | ngspice testbenches and their post scripts |
 | doc/ | design review table and studies |
-| tests/ | pytest tests, with own inputs in tests/cases |
+| tests/ | pytest tests, with own inputs in tests/cases and the planted faults in tests/faults |

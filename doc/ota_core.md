@@ -1,0 +1,71 @@
+# ota_core, chopper_in and int_cap
+
+`ota_core` is a fully differential folded cascode with a PMOS input pair. The pair sits in its own n-well on the tail node, and its drains fold into NMOS sinks with res_xhigh_po source degeneration. The output chopper sits at the folding nodes, between the sinks and the NMOS cascodes, so its switches see 1.25 V of gate drive and carry the cascode current. PMOS cascodes and PMOS top sources load the outputs. `chopper_in` holds the four input switches between XP, XN and the OTA gates, and `int_cap` holds the two integrating capacitors, each of six cap_mim_m3_1 and six cap_mim_m3_2 units with the met4 plate on the summing node.
+
+The netlists are rendered from the hand seed (design/ota_seed.yaml) by hubris/ota.py and the templates in templates/. Where simulation showed the seed short, design/ct_integrator.yaml lists the change under `ota.drawn.devices`, and the renderer refuses a change that leaves the branch currents out of balance.
+
+## Ports
+
+| port | function |
+|---|---|
+| INP, INN | OTA inputs, from chopper_in, at 0.40 V |
+| OUTP, OUTN | outputs, common mode at VCMO |
+| CHA, CHB | chopper phases |
+| VCMO | output common-mode reference |
+| IBIAS | 10 uA into the block |
+| CMFB_OUT | output of the CMFB amplifier, its load diode |
+| CMFB_IN | gates of the steered part of the top sources |
+| VDD, VSS | supply |
+
+CMFB_OUT and CMFB_IN are joined one level up. They are separate ports so that the loop-gain bench can break the common-mode loop outside the cell, since a probe must never sit inside a cell.
+
+## Devices
+
+| device | W/L (um) | fingers | current (uA) |
+|---|---|---|---|
+| input pair, each | 900/1 | 90 | 170 |
+| tail | 500/1 | 50 | 340 |
+| folding sink, each | 290/4, 910 ohm degeneration | 29 | 220 |
+| output chopper switch, each of four | 20/0.15 | 4 | |
+| NMOS cascode, each | 40/0.5 | 4 | 50 |
+| PMOS cascode, each | 90/1 | 9 | 50 |
+| top source, fixed part | 80/4 | 8 | 40 |
+| top source, steered part | 6.67/4 | 1 | 10 |
+| CMFB difference pair devices, four | 10/1 | 1 | 2.5 |
+| CMFB load diodes, two | 3.33/4 | 1 | 5 |
+| CMFB tails, two | 10/2 | 1 | 5 |
+| input chopper switch, each of four | 60/0.15 | 12 | |
+
+## Bias
+
+IBIAS flows into an NMOS diode of two CMFB-tail fingers, and that line sets the CMFB tails and three 5 uA pulls. The pulls feed a PMOS replica of a tail finger (PB_TAIL), a replica of the top source's fixed part (PB_TOP), and a PMOS cascode replica whose source sits 0.45 V below VDD on a resistor (PB_CAS). From PB_TAIL, one push feeds a sink finger with 29 degeneration devices in series (NB_SINK, the same 0.2 V across the degeneration as in the sinks), and one feeds an NMOS cascode replica whose source sits at the folding-node voltage of 0.55 V on a resistor (NB_CAS). Every current derives from IBIAS, so there is no self-biased loop to start, and tests/test_ota.py ramps VDD from 0 V and finds every branch within 10% of its operating point.
+
+## Common-mode feedback
+
+Two NMOS difference pairs compare OUTP and OUTN with VCMO. The devices on VCMO share one PMOS diode (CMFB_OUT), which a narrow PMOS in each top source mirrors. When the outputs rise, the VCMO devices lose current, the diode's gate rises and the steered sources pull less. Only 10 uA of each top source is steered, and its devices are long and narrow, so the steering node carries little capacitance and the steered devices add little flicker noise.
+
+The load diodes and steered devices run at 1.5 uA/um, where their Vsg is about 1.46 V at tt. The CMFB output then sits near 0.34 V and the difference pairs have about 0.1 V of Vds, which lowers the CMFB's gain. The output common mode settles about 16 mV below VCMO at tt.
+
+## Loop gain
+
+benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz and the CMFB loop. Set-up B is the integrator with the extracted gain network, int_cap and the DAC's conductance, at codes 0, 16 and 31 with RZ high and once with RZ low. Each set-up runs in both chopper states. The bench leaves out the top-level wiring between the cells.
+
+The schematic's figures from the sign-off run of 2026-12-22 (`signoff run signoff/ct_integrator.toml --only spec,faults`) are below. The integrator loop's crossing and margin are the lowest over its four states and both chopper states, and the chopper states gave the same figures.
+
+| corner | DC gain (dB) | crossing (MHz) | phase margin (deg) | CMFB crossing (MHz) | CMFB phase margin (deg) |
+|---|---|---|---|---|---|
+| tt | 85.9 | 33.6 | 64.8 | 3.44 | 88.0 |
+| ss_hot | 81.0 | 25.6 | 62.5 | 3.23 | 81.8 |
+| ff_cold | 88.7 | 42.5 | 65.6 | 3.05 | 96.3 |
+| fs | 85.2 | 32.8 | 64.9 | 3.67 | 83.6 |
+| sf | 86.4 | 34.5 | 64.8 | 1.66 | 103.0 |
+
+At ss 125 C the states read as follows.
+
+| state | crossing (MHz) | phase margin (deg) |
+|---|---|---|
+| code 0, RZ high | 34.7 | 97.1 |
+| code 16, RZ high | 31.2 | 103.9 |
+| code 31, RZ high | 25.6 | 120.5 |
+| RZ low | 50.3 | 62.5 |
+| unity feedback (set-up A) | 53.4 | 60.8 |
