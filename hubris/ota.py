@@ -193,16 +193,10 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
 
 
 def _length(w_um, ohm):
-    low, high = solver.MIN_LENGTH_UM, 2000.0
-    if solver.device_ohm(w_um, low) > ohm:
-        raise DrawnError(f"{ohm:.0f} ohm is below the shortest xhigh_po device of w {w_um} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if solver.device_ohm(w_um, middle) < ohm:
-            low = middle
-        else:
-            high = middle
-    return round((low + high) / 2, 2)
+    try:
+        return solver.device_length(w_um, ohm)
+    except solver.SolverError as error:
+        raise DrawnError(str(error)) from None
 
 
 def chopper_in(seed_path=SEED_PATH, design_path=DESIGN_PATH):

@@ -86,16 +86,10 @@ def fold_pole_hz(ncas_gm, r_switch, c_fold, c_source):
 
 def degeneration_length(w_um, ohm):
     """Length of one xhigh_po device of this width nearest to ohm, on a 0.01 um grid."""
-    low, high = solver.MIN_LENGTH_UM, 1000.0
-    if solver.device_ohm(w_um, low) > ohm:
-        raise SeedError(f"{ohm:.0f} ohm is below the shortest xhigh_po device of w {w_um} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if solver.device_ohm(w_um, middle) < ohm:
-            low = middle
-        else:
-            high = middle
-    return round((low + high) / 2, 2)
+    try:
+        return solver.device_length(w_um, ohm, longest_um=1000.0)
+    except solver.SolverError as error:
+        raise SeedError(str(error)) from None
 
 
 # Rows

@@ -65,6 +65,22 @@ def device_ohm(w_um, l_um):
     return body + 2 * head
 
 
+def device_length(w_um, ohm, longest_um=2000.0):
+    """Length of one xhigh_po device of this width nearest to ohm, on a 0.01 um grid."""
+    low, high = MIN_LENGTH_UM, longest_um
+    if device_ohm(w_um, low) > ohm:
+        raise SolverError(f"{ohm:.0f} ohm is below the shortest xhigh_po device of w {w_um} um")
+    if device_ohm(w_um, high) < ohm:
+        raise SolverError(f"{ohm:.0f} ohm is past the longest xhigh_po device of w {w_um} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if device_ohm(w_um, middle) < ohm:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 2)
+
+
 @dataclass(frozen=True)
 class Geometry:
     model: str

@@ -321,3 +321,13 @@ def test_command_line_without_wire_model_fails(tmp_path, monkeypatch, capsys):
     assert "hubris.layout.gain_network.wire_model" in capsys.readouterr().err
     assert not output.exists()
 
+
+
+def test_device_length_round_trip_and_limits():
+    length = solver.device_length(0.35, 90e3)
+    assert solver.device_ohm(0.35, length) == pytest.approx(90e3, rel=1e-3)
+    assert solver.device_length(5.73, solver.device_ohm(5.73, 2.49)) == pytest.approx(2.49, abs=0.01)
+    with pytest.raises(solver.SolverError, match="past the longest"):
+        solver.device_length(5.73, solver.device_ohm(5.73, 2000.0) + 1)
+    with pytest.raises(solver.SolverError, match="below the shortest"):
+        solver.device_length(5.73, solver.device_ohm(5.73, solver.MIN_LENGTH_UM) - 1)
