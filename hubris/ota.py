@@ -38,7 +38,7 @@ def _snap(value_um):
 
 
 def mos(model, w_um, l_um, fingers=1):
-    """One device of equal fingers (w is their sum), with the diffusion that the gm/ID tables assume."""
+    """Equal fingers (w is their sum), with the diffusion that the gm/ID tables assume."""
     w_um = _snap(w_um)
     if w_um <= 0 or fingers < 1:
         raise DrawnError(f"{model}: width {w_um} um and {fingers} fingers cannot be drawn")
@@ -55,6 +55,8 @@ def resistor(model, w_um, l_um, count=1):
 
 def _seed_device(seed, name, path):
     device = _get(seed, f"devices.{name}", path)
+    if not isinstance(device, dict):
+        raise DrawnError(f"{path}: devices.{name} is not a mapping")
     fingers = device.get("fingers")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise DrawnError(f"{path}: devices.{name}.fingers must be a whole count")
@@ -106,10 +108,10 @@ def _finger(device):
     return device["w_um"] / device["fingers"]
 
 
-def _replica(device, current_ua, model=None):
+def _replica(device, current_ua):
     """One finger at the current density of a seed device."""
     density = device["current_ua"] / device["w_um"]
-    return mos(model or device["model"], current_ua / density, device["l_um"])
+    return mos(device["model"], current_ua / density, device["l_um"])
 
 
 def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
@@ -154,7 +156,6 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
     sink = dev["sink"]
     sink_finger_ua = sink["current_ua"] / sink["fingers"]
     sink_l = degeneration["l_um"]
-    pushed = dict(dev["tail"])
 
     def drop(volts, current_ua):
         ohm = volts / (current_ua * 1e-6)
@@ -182,11 +183,11 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
         "top_replica": _replica(fixed_top, branch_ua),
         "pcascode_replica": _replica(dev["pcascode"], branch_ua),
         "top_drop": drop(supply_v - top_node_v, branch_ua),
-        "sink_push": _replica(pushed, sink_finger_ua),
+        "sink_push": _replica(dev["tail"], sink_finger_ua),
         "sink_replica": mos(sink["model"], _finger(sink), sink["l_um"]),
         "sink_replica_degeneration": resistor(degeneration["model"], degeneration["w_um"],
                                               sink_l, sink["fingers"]),
-        "branch_push": _replica(pushed, branch_ua),
+        "branch_push": _replica(dev["tail"], branch_ua),
         "ncascode_replica": _replica(dev["ncascode"], branch_ua),
         "fold_drop": drop(folding_v, branch_ua),
     }
