@@ -8,6 +8,8 @@ from pathlib import Path
 
 import yaml
 
+from hubris import yamlfile
+
 CODES = 32
 REFERENCE_CODE = 16
 STRING_UNITS = CODES - 1
@@ -324,28 +326,29 @@ class Design:
     rz_ohm: float
 
 
-def _design_from_tree(tree):
+def _design_from_tree(tree, path):
     def lookup(dotted):
-        node = tree
-        for key in dotted.split("."):
-            if not isinstance(node, dict) or key not in node:
-                raise SolverError(f"missing key {dotted}")
-            node = node[key]
-        return node
+        return yamlfile.lookup(tree, dotted, path, SolverError)
+
+    def checked(check, *args):
+        try:
+            return check(*args)
+        except SolverError as error:
+            raise SolverError(f"{path}: {error}") from None
 
     def number(dotted):
-        return _number(lookup(dotted), dotted)
+        return checked(_number, lookup(dotted), dotted)
 
     choices = lookup("gain_network.devices_per_unit")
     if not isinstance(choices, list) or not choices:
-        raise SolverError("gain_network.devices_per_unit must be a non-empty list")
+        raise SolverError(f"{path}: gain_network.devices_per_unit must be a non-empty list")
 
     return Design(r_ref_ohm=number("gain_network.r_ref_ohm"),
                   r_ref_tolerance=number("gain_network.r_ref_tolerance"),
-                  geometry=Geometry(model=lookup("gain_network.resistor.model"),
-                                    w_um=number("gain_network.resistor.w_um"),
-                                    l_um=number("gain_network.resistor.l_um")),
-                  p_choices=tuple(_count(p, "gain_network.devices_per_unit entry", 1)
+                  geometry=checked(Geometry, lookup("gain_network.resistor.model"),
+                                   number("gain_network.resistor.w_um"),
+                                   number("gain_network.resistor.l_um")),
+                  p_choices=tuple(checked(_count, p, "gain_network.devices_per_unit entry", 1)
                                   for p in choices),
                   tap_ohm=number("gain_network.tap_switch.r_on_ohm"),
                   rz_ohm=number("gain_network.rz_switch.r_on_ohm"))
@@ -353,20 +356,7 @@ def _design_from_tree(tree):
 
 def load_design(path):
     """Read the gain_network section of the design YAML."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise SolverError(f"{path}: cannot read ({error.strerror or error})") from error
-    try:
-        tree = yaml.safe_load(text)
-    except yaml.YAMLError as error:
-        raise SolverError(f"{path}: garbled YAML ({error})") from error
-
-    try:
-        return _design_from_tree(tree)
-    except SolverError as error:
-        raise SolverError(f"{path}: {error}") from None
+    return _design_from_tree(yamlfile.read(path, SolverError), path)
 
 
 def _ohm(value):
