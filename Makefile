@@ -4,9 +4,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ct_integrator.toml
 
-.PHONY: all venv contacts design gmid seed netlists layout extract study test signoff clean
+.PHONY: all venv models contacts design gmid seed netlists layout extract study test signoff clean
 
-all: netlists layout signoff
+all: models netlists layout signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,13 +16,17 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
+# the corrected xhigh_po model, read by every simulation before the kit's
+models: venv
+	$(PY) -m hubris.models
+
 contacts: venv
 	$(PY) -m hubris.layout.probe
 
 design: venv
 	$(PY) -m hubris.solver
 
-gmid: venv
+gmid: models
 	$(PY) -m hubris.gmid --out build/gmid
 
 seed: gmid
@@ -41,10 +45,10 @@ extract: netlists layout
 study: venv
 	$(PY) -m hubris.gainlaw --out doc/studies/gain_law.md
 
-test: venv gmid netlists layout extract
+test: venv models gmid netlists layout extract
 	$(VENV)/bin/pytest -q
 
-signoff: netlists layout
+signoff: models netlists layout
 	signoff run $(CONFIG)
 
 clean:

@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from hubris import ngspice
+from hubris import models, ngspice
 from hubris.spec import SpecError, load_spec
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -52,6 +52,13 @@ def models_path():
     return path
 
 
+def correction_path():
+    try:
+        return models.corrected_path()
+    except models.ModelError as error:
+        raise GmidError(str(error)) from None
+
+
 def table_name(device, corner):
     return f"{device}_{corner}.csv"
 
@@ -69,6 +76,7 @@ def deck(device, corner, l_um, vdd):
 
     lines = [
         f"gm/ID sweep of {model} at {corner.name}, L = {l_um} um",
+        f".include {correction_path()}",
         f".lib {models_path()} {corner.process}",
         f".temp {corner.temp_c}",
         f"vsource s 0 dc {source}",

@@ -273,6 +273,7 @@ PROBED = {"tap": 0.40, "rz": 0.40, "chopper_in": 0.40, "chopper_out": None}
 def probe_deck(design, corner):
     """On-resistance and capacitance of one finger of each switch at one corner."""
     lines = [f"Switch fingers at {corner.name}",
+             f".include {gmid.correction_path()}",
              f".lib {gmid.models_path()} {corner.process}",
              f".temp {corner.temp_c}",
              f"vgate on 0 dc {design.supply_v}",

@@ -9,7 +9,8 @@ from string import Template
 
 import pytest
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -24,7 +25,12 @@ def run_ngspice(deck, tmp_path, **values):
     if not (Path(pdk_root) / MODELS).is_file():
         pytest.fail("sky130A combined models are missing under $PDK_ROOT")
 
-    text = Template((CASES / deck).read_text()).substitute(PDK_ROOT=pdk_root, **values)
+    correction = ROOT / "build" / "models" / "res_xhigh_po.spice"
+    if not correction.is_file():
+        pytest.fail(f"{correction} is missing; make models writes it")
+
+    text = Template((CASES / deck).read_text()).substitute(PDK_ROOT=pdk_root,
+                                                          XHIGH_PO=correction, **values)
     (tmp_path / deck).write_text(text)
     (tmp_path / ".spiceinit").write_text(
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")

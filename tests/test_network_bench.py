@@ -18,6 +18,7 @@ BENCH = ROOT / "benches" / "network_gain.sp"
 POST = ROOT / "benches" / "network_post.py"
 DESIGN = ROOT / "design" / "gain_network.yaml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+CORRECTION = ROOT / "build" / "models" / "res_xhigh_po.spice"
 
 CODES = 32
 REFERENCE = 16
@@ -121,6 +122,7 @@ def assemble(folder, pdk_root):
     if not any("{vdd}" in line for line in body):
         return f"{BENCH.name} no longer feeds the network from {{vdd}}"
     header = ["gain_network bench at tt on the schematic",
+              f".include {CORRECTION}",
               f".lib {pdk_root}/{MODELS} tt",
               f".include {folder / 'gain_network.spice'}",
               ".param vdd=1.8",
@@ -139,6 +141,9 @@ def run_bench(folder):
         return Run("PDK_ROOT is not set")
     if not (Path(pdk_root) / MODELS).is_file():
         return Run(f"no {MODELS} under PDK_ROOT={pdk_root}")
+
+    if not CORRECTION.is_file():
+        return Run(f"{CORRECTION} is missing; make models writes it")
 
     problem = assemble(folder, pdk_root)
     if problem:

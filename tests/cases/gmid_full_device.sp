@@ -4,6 +4,7 @@ pfet_01v8 of W 2000 um, L 1 um at 150 uA, ss 125 C, Vds 0.5 V
 * model's operating-point parameters that the tables store.
 * The tests fill this deck in as a string.Template, which turns the doubled dollar sign
 * before &vbias into one.
+.include $XHIGH_PO
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 125
 

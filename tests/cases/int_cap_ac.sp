@@ -2,6 +2,7 @@ int_cap alone at tt, admittance of each plate pair at 1 MHz
 * Each X side is driven in turn while both outputs sit at AC ground through 0 V
 * sources, so the imaginary part of each source current over 2 pi f is one plate-to-plate
 * capacitance.
+.include $XHIGH_PO
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $netlist/int_cap.spice
 .temp 27

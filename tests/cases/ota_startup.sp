@@ -1,6 +1,7 @@
 ota_core start-up in unity feedback from VDD at 0 V, against the operating point at full supply
 * The deck holds two copies of set-up A. Xdut ramps up with its supply and Xref sits at
 * 1.8 V, so one op gives the reference currents and the transient starts Xdut from VDD at 0 V.
+.include $XHIGH_PO
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $netlist/ota_core.spice
 .include $netlist/chopper_in.spice

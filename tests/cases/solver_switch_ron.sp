@@ -1,6 +1,7 @@
 nfet_01v8 on-resistance of the tap switch and SW1 at tt
 * Gate at 1.8 V, channel near the 0.40 V input common mode, 10 mV across.
 * One finger of w/nf, as the schematic and the extraction draw each finger, read and divided by nf.
+.include $XHIGH_PO
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
