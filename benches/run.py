@@ -174,6 +174,7 @@ def run(bench, post=None, expect=(), ngspice="ngspice"):
         script = subprocess.run([sys.executable, str(ROOT / post)], cwd=ROOT,
                                 env={**environment, "SIGNOFF_DIR": str(folder)},
                                 capture_output=True, text=True)
+        (folder / "post.log").write_text(script.stdout, encoding="utf-8")
         sys.stdout.write(script.stdout)
         sys.stdout.flush()
         sys.stderr.write(script.stderr)
