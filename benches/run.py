@@ -30,7 +30,7 @@ def _environment(name):
     value = os.environ.get(name)
     if not value:
         raise BenchError(f"{name} is not set; the runner takes its inputs from signoff")
-    return Path(value)
+    return Path(value).resolve()
 
 
 # The deck
@@ -72,8 +72,11 @@ def _resolve(word, folder):
     return folder / path
 
 
-def first_definitions(deck):
-    """{xhigh_po wrapper: the file of its first definition}, read in the order ngspice reads."""
+def first_definitions(deck, read=None):
+    """{xhigh_po wrapper: the file of its first definition}, read in the order ngspice reads.
+
+    Every file that the deck reads is added to the set read, when one is given.
+    """
     found, seen = {}, set()
 
     def walk(lines, folder, source, depth):
@@ -90,6 +93,8 @@ def first_definitions(deck):
             path = _resolve(include[2], folder)
             if not path.is_file():
                 raise BenchError(f"{source}: {line.strip()}: no such file")
+            if read is not None:
+                read.add(path.resolve())
             if include[1].lower() == "lib":
                 if not include[3]:
                     raise BenchError(f"{source}: {line.strip()}: .lib without a section")
@@ -106,15 +111,20 @@ def first_definitions(deck):
 
 def check_order(deck, model=MODEL):
     """Fail unless every xhigh_po wrapper that the deck reads is first defined by the correction."""
-    found = first_definitions(deck)
+    read = set()
+    found = first_definitions(deck, read)
     model = Path(model).resolve()
-    if not any(Path(source).resolve() == model for source in found.values()):
+    # A correction read after the kit defines nothing first, so the files read tell
+    # a missing correction from a late one
+    if model not in read:
         raise BenchError(f"{deck}: the corrected xhigh_po model {model} is not read")
     early = {name: source for name, source in found.items() if Path(source).resolve() != model}
     if early:
         name, source = sorted(early.items())[0]
         raise BenchError(f"{deck}: {name} is first defined in {source}, before the correction, "
                          "so ngspice would keep the kit's body without its tc1, tc2 and noise")
+    if not found:
+        raise BenchError(f"{deck}: the corrected xhigh_po model {model} defines no wrapper")
 
 
 # The log

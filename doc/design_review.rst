@@ -111,6 +111,61 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - serious
      - the servo run keeps the noiseless R_D to 0.40 V
      - Not built yet: the noise bench and its cross-check stand in ct_integrator:spec:noise_10k.
+   * - 21
+     - the kit's xhigh_po body is noiseless and has no temperature coefficient in ngspice
+     - serious
+     - every simulation reads a corrected model generated from the kit's own text, before the kit
+     - hubris/models.py writes build/models/res_xhigh_po.spice (make models) and stops on kit text of another form. benches/run.py runs every bench of signoff/ct_integrator.toml in command mode with the correction ahead of signoff's header, and fails unless every xhigh_po wrapper is first defined by it. tests/test_models.py holds one 5.73 x 0.66 um and one 0.35 x 12.23 um device at -40, 27 and 125 C against the kit's equations and their noise against 4kT/R, and tests/test_run.py holds the runner's order check and its failures. doc/studies/resistor_model.md gives every figure with the stock and the corrected model (RUN_NAME).
+   * - 22
+     - the drawn OTA misses the noise row by a fifth, and the plain folded cascode has no candidate that closes
+     - serious
+     - the optimiser searches the widened space on the real benches, and the row keeps its best figure with three recorded attempts
+     - Not built yet: the noise bench (step 2) stands in ct_integrator:spec:noise_10k, the optimiser in hubris:part:optimiser, and the attempts are step 3 (doc/studies/attempts.md).
+   * - 23
+     - the CMFB's reference devices leave saturation, and headroom was checked only on the seed's model
+     - serious
+     - a headroom check on the simulated operating point at every corner, and the CMFB resized until it holds
+     - Not built yet: the supply bench with its role list and the row extra_headroom are step 2. Only the seed's own model check runs (tests/test_seed.py).
+   * - 24
+     - the closed-loop benches' feedback sign cannot be checked at the operating point
+     - serious
+     - one bench-DAC include, and a transient from a differential start that must settle
+     - Not built yet: the bench DAC and its sign test come with the ct_integrator schematic in step 2 (hubris:cell:ct_integrator).
+   * - 25
+     - the CMFB loop was probed with the wrong load
+     - serious
+     - the CMFB loop is probed inside the integrator with RZ high and low
+     - Not built yet: benches/loopgain.sp still probes the CMFB in set-up A only (CMFB_A_SS at ss 125 C on the corrected model, RUN_NAME). Set-up B's CMFB probe is step 2.
+   * - 26
+     - the schematic network lacks the contact resistance of the extraction
+     - minor
+     - benches judge the extracted network, and a figure on the schematic network says so
+     - Set-up B of benches/loopgain.sp and the network rows run on the rc-extracted gain_network that signoff supplies, and since the extraction calls the same xhigh_po wrappers it is corrected too. The noise gain's second simulation on the network it runs on is step 2 (ct_integrator:spec:noise_10k).
+   * - 27
+     - on a symmetric schematic the two chopper states repeat each other
+     - minor
+     - the schematic items may run one state, and the extracted cells run both
+     - benches/loopgain.sp still runs both states on the schematic OTA, and RUN_NAME read them equal to four digits at every corner. Running one state on the schematic is step 2.
+   * - 28
+     - CI does not fit its minutes once the sampled gain rows and the stretch transients run
+     - serious
+     - a CI table with every item's measured cost, and the sampled top-cell rows only once the total fits
+     - The closing note of each landing gives CI's wall time; RUN_NAME took RUN_TIME on 8 cores. The README's CI table is step 2, and the sampled top-cell rows are step 5.
+   * - 29
+     - the optimiser would score a network other than the one the rows judge
+     - serious
+     - the optimiser's network carries the solver's contact resistance and the placer's wiring model at the trial's p
+     - Not built yet: hubris:part:optimiser (step 3).
+   * - 30
+     - a headroom figure over every device is negative by design
+     - serious
+     - the headroom check reads only a role list of devices that must saturate, and the switches get an on-resistance check
+     - Not built yet: the supply bench and its role list are step 2.
+   * - 31
+     - a model scan was counted as an attempt on a row out of reach
+     - serious
+     - the hand seed's scan is the analysis, and the three attempts are simulated
+     - Not built yet: doc/studies/attempts.md and the out_of_reach entry are step 3. No row carries out_of_reach, and no attempt has been recorded.
 
 Second review of the plan
 -------------------------

@@ -255,8 +255,13 @@ def evaluate(expression, scope):
 
 def kit_globals(pdk_root=None, process="tt"):
     """The kit's global parameters that xhigh_po reads, from the section's parameter files."""
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    includes = _section_includes(root / LIBRARY, process)
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise ModelError("PDK_ROOT is not set")
+    library = Path(root) / LIBRARY
+    if not library.is_file():
+        raise ModelError(f"{library}: model library not found")
+    includes = _section_includes(library, process)
     scope = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0, "corner_factor": 1.0,
              "process_mc_factor": 1.0, "mismatch_factor": 1.0}
     for path in includes:

@@ -10,6 +10,12 @@ The OTA starts from a hand seed. `make gmid` sweeps nfet_01v8 and pfet_01v8 at t
 
 The drawn cells `ota_core`, `chopper_in` and `int_cap` are rendered from the seed by hubris/ota.py and the templates, with the changes to the seed listed under `ota.drawn` in design/ct_integrator.yaml (doc/ota_core.md describes the circuit). Their layouts are not drawn yet, so signoff holds their schematics to the loop-gain rows. benches/loopgain.sp breaks the loops with Tian's probe: ota_core in unity feedback for the DC gain and the CMFB loop, and the integrator loop at codes 0, 16 and 31 with RZ high and once with RZ low, each in both chopper states. benches/loopgain_post.py combines the two injections into the loop gain and reads each loop at its last falling 0 dB crossing. The benches take R_REF, R_D, the load and the common modes from build/netlist/bench_values.spice, which `make netlists` writes from the design files.
 
+## Resistor model
+
+Every simulation of the project reads a corrected copy of the kit's res_xhigh_po model before the kit's own models. In ngspice 45 the kit's body resistor is written as an expression of its node voltages (for the voltage coefficients), and ngspice makes it a behavioural source, which has no thermal noise and ignores the tc1 and tc2 of the body's model. Only the two head resistors keep theirs. A 5.73 x 0.66 um device then reads 255.7 ohm at 125 C where the kit's equations give 209.1 ohm, and about a fifth of its thermal noise power, so the stock model flatters the loop's plateau at ss 125 C and drops most of the resistor noise that the noise row counts.
+
+`make models` runs hubris/models.py, which reads the kit's text through $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and writes build/models/res_xhigh_po.spice. That file holds a core of its own (`hubris__res_xhigh_po`) whose body carries the model's tc1 and tc2 against the simulation temperature, with a noise twin (a linear resistor of the body's value, shorted by a 0 V source, whose current a CCCS puts across the body), and it redefines the five width wrappers (0p35 to 5p73) that the netlists and the extraction use. ngspice keeps the first definition of a subcircuit, so the file must come before the kit. The generator stops if the kit's text is not the form that the correction was written for. signoff writes [spice] include files after the kit, so every bench runs in command mode through benches/run.py, which writes the correction ahead of $SIGNOFF_HEADER and $SIGNOFF_NETLIST, checks that each wrapper is first defined by it, runs ngspice with one thread, passes the whole log on, fails on an error line, a failed measure or a missing figure, and then runs the bench's post script. Every deck of the tests and of the gm/ID and seed probes includes the correction before the kit as well. doc/studies/resistor_model.md gives the figures with both models.
+
 ## Fresh machine
 
 | command | what it does |
@@ -17,7 +23,7 @@ The drawn cells `ota_core`, `chopper_in` and `int_cap` are rendered from the see
 | `make` | installs the Python packages into `.venv`, builds every netlist and layout from source and runs the sign-off (the main job) |
 | `make test` | installs what it needs, builds the gm/ID tables, the netlist, the layout and its extraction, and runs the tests |
 
-`make gmid` builds the tables and `make seed` reruns the seed from them. `make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
+`make models` writes the corrected resistor model, on which every target that simulates depends. `make gmid` builds the tables and `make seed` reruns the seed from them. `make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
 
 ## Sign-off
 
@@ -28,7 +34,7 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 | tool | used for |
 |---|---|
 | signoff | DRC, LVS, extraction and the specification rows |
-| ngspice 45 | testbenches and the model probes of the tests |
+| ngspice 45 | testbenches (run by benches/run.py in signoff's command mode) and the model probes of the tests |
 | Magic, Netgen | layout generation, extraction and LVS (extraction and LVS run by signoff) |
 | KLayout | the kit's DRC deck (run by signoff) |
 | sky130A in $PDK_ROOT | device models and Magic's device generators |
@@ -40,10 +46,10 @@ The project needs the machine's `signoff` command, which is the sign-off of this
 |---|---|
 | spec/, signoff/ | the locked specification, the sign-off configuration and the open items |
 | design/ | design values, and the solver's and the seed's output (generated) |
-| hubris/ | specification loader, gain-law study, solver, network topology, netlist rendering, gm/ID tables, loop model, OTA seed and the drawn OTA cells |
+| hubris/ | specification loader, corrected resistor model, gain-law study, solver, network topology, netlist rendering, gm/ID tables, loop model, OTA seed and the drawn OTA cells |
 | hubris/layout/ | the gain network's placer and router (Magic Tcl), its wire-resistance model and the contact probe |
 | hubris/checks/ | the wire-resistance check against the rc extraction |
 | templates/ | jinja2 SPICE templates |
-| benches/ | ngspice testbenches and their post scripts |
+| benches/ | ngspice testbenches, their post scripts and the command-mode runner (run.py) |
 | doc/ | design review table and studies |
 | tests/ | pytest tests, with own inputs in tests/cases and the planted faults in tests/faults |
