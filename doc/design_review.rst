@@ -25,7 +25,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the output chopper could not conduct at 0.9 V
      - serious
      - chopper at the folding nodes
-     - templates/ota_core.spice.j2 puts the output chopper's NMOS switches between the folding nodes and the NMOS cascodes. benches/loopgain.sp runs every loop in both chopper states, and the sign-off run of 2026-12-22 read the same figures in both states at every corner (at ss 125 C, 81.0 dB of DC gain and 25.6 MHz at code 31 in each state). The layout is hubris:cell:ota_core.
+     - templates/ota_core.spice.j2 puts the output chopper's NMOS switches between the folding nodes and the NMOS cascodes. benches/loopgain.sp runs every loop in both chopper states, and the sign-off run of commit d953394 on 2026-12-23, on the corrected resistor model, read the same figures in both states at every corner (at ss 125 C, 77.6 dB of DC gain and 20.8 MHz at code 31 in each state). The layout is hubris:cell:ota_core.
    * - 4
      - the loop gain crosses 0 dB twice
      - serious
@@ -65,12 +65,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the loop-gain bench ran only in its easiest state
      - serious
      - codes 0, 16 and 31 with RZ high and once with RZ low
-     - Set-up B of benches/loopgain.sp runs the four states in both chopper states, and ugbw and phase_margin take the lowest of the eight. In the sign-off run of 2026-12-22 at ss 125 C the lowest crossing was code 31 (25.6 MHz) and the lowest margin RZ low (62.5 degrees). The rows' own items wait for the layouts (ct_integrator:spec:ugbw, phase_margin).
+     - Set-up B of benches/loopgain.sp runs the four states in both chopper states, and ugbw and phase_margin take the lowest of the eight. In the sign-off run of commit d953394 on 2026-12-23, on the corrected resistor model, the lowest crossing at ss 125 C was code 31 (20.8 MHz) and the lowest margin RZ low (57.3 degrees). Both miss on the schematic (ct_integrator:spec:ugbw/schematic, phase_margin/schematic), and the rows' own items wait for the layouts too.
    * - 12
      - input-pair headroom at ff -40 C
      - serious
      - input common mode 0.40 V and the smaller pair
-     - The seed checks every device's Vds against Vdsat + 50 mV at every corner (tests/test_seed.py flags a device 49 mV above). The drawn OTA at ff -40 C gave 88.7 dB of DC gain and 42.5 MHz at code 31 in the sign-off run of 2026-12-22. The crossings study is hubris:study:crossings.
+     - The seed checks every device's Vds against Vdsat + 50 mV at every corner (tests/test_seed.py flags a device 49 mV above). The drawn OTA at ff -40 C gave 87.3 dB of DC gain and 43.8 MHz at code 31 in the sign-off run of commit d953394 on 2026-12-23 (corrected resistor model). The crossings study is hubris:study:crossings.
    * - 13
      - the gain_unit_open fault could escape
      - serious
@@ -100,12 +100,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the folding sinks had 0.05 V of headroom
      - serious
      - folding nodes near 0.55 V, 0.2 V across the degeneration
-     - The seed's headroom check at every corner, with its test in tests/test_seed.py. The loop-gain bench read a DC gain of 81.0 dB at ss 125 C and 85.2 dB or more at the other corners on the schematic (sign-off run of 2026-12-22). The row's own item waits for the layouts (ct_integrator:spec:dc_gain).
+     - The seed's headroom check at every corner, with its test in tests/test_seed.py. The loop-gain bench read a DC gain of 77.6 dB at ss 125 C and 85.2 dB or more at the other corners on the schematic (sign-off run of commit d953394 on 2026-12-23, corrected resistor model). The row's own item waits for the layouts (ct_integrator:spec:dc_gain).
    * - 19
      - the loop's plateau at code 31 is gm R_par, not 4 to 6
      - serious
      - code 31 with SW1 closed sizes gm
-     - The seed's loop model (hubris/loop.py) with the plateau, checked against an ngspice macromodel of the same loop at the seed's code 31 point at ss 125 C (tests/test_seed.py) and at two more points (tests/test_loop.py). Set-up B of benches/loopgain.sp runs code 31 at every corner with the extracted gain network, whose summing-node wiring adds 1.2 pF that the seed left out. The seed's devices reached 22.1 MHz there at ss 125 C, and the drawn changes of design/ct_integrator.yaml (ota.drawn) reach 25.6 MHz (sign-off run of 2026-12-22).
+     - The seed's loop model (hubris/loop.py) with the plateau, checked against an ngspice macromodel of the same loop at the seed's code 31 point at ss 125 C (tests/test_seed.py) and at two more points (tests/test_loop.py). Set-up B of benches/loopgain.sp runs code 31 at every corner with the extracted gain network, whose summing-node wiring adds 1.2 pF that the seed left out. The seed's devices reached 22.1 MHz there at ss 125 C, and the drawn changes of design/ct_integrator.yaml (ota.drawn) reached 25.6 MHz on the stock resistor model (sign-off run of 2026-12-22) but only 20.8 MHz on the corrected one (sign-off run of commit d953394 on 2026-12-23), which misses the ugbw row.
    * - 20
      - the noise cross-check dropped the DAC's conductance
      - serious
@@ -115,7 +115,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the kit's xhigh_po body is noiseless and has no temperature coefficient in ngspice
      - serious
      - every simulation reads a corrected model generated from the kit's own text, before the kit
-     - hubris/models.py writes build/models/res_xhigh_po.spice (make models) and stops on kit text of another form. benches/run.py runs every bench of signoff/ct_integrator.toml in command mode with the correction ahead of signoff's header, and fails unless every xhigh_po wrapper is first defined by it. tests/test_models.py holds one 5.73 x 0.66 um and one 0.35 x 12.23 um device at -40, 27 and 125 C against the kit's equations and their noise against 4kT/R, and tests/test_run.py holds the runner's order check and its failures. doc/studies/resistor_model.md gives every figure with the stock and the corrected model (RUN_NAME).
+     - hubris/models.py writes build/models/res_xhigh_po.spice (make models) and stops on kit text of another form. benches/run.py runs every bench of signoff/ct_integrator.toml in command mode with the correction ahead of signoff's header, and fails unless every xhigh_po wrapper is first defined by it. tests/test_models.py holds one 5.73 x 0.66 um and one 0.35 x 12.23 um device at -40, 27 and 125 C against the kit's equations and their noise against 4kT/R, and tests/test_run.py holds the runner's order check and its failures. doc/studies/resistor_model.md gives every figure with the stock and the corrected model (the sign-off run of commit d953394 on 2026-12-23).
    * - 22
      - the drawn OTA misses the noise row by a fifth, and the plain folded cascode has no candidate that closes
      - serious
@@ -135,7 +135,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the CMFB loop was probed with the wrong load
      - serious
      - the CMFB loop is probed inside the integrator with RZ high and low
-     - Not built yet: benches/loopgain.sp still probes the CMFB in set-up A only (CMFB_A_SS at ss 125 C on the corrected model, RUN_NAME). Set-up B's CMFB probe is step 2.
+     - Not built yet: benches/loopgain.sp still probes the CMFB in set-up A only (2.69 MHz and 81.5 degrees at ss 125 C on the corrected model, the sign-off run of commit d953394 on 2026-12-23). Set-up B's CMFB probe is step 2.
    * - 26
      - the schematic network lacks the contact resistance of the extraction
      - minor
@@ -145,12 +145,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - on a symmetric schematic the two chopper states repeat each other
      - minor
      - the schematic items may run one state, and the extracted cells run both
-     - benches/loopgain.sp still runs both states on the schematic OTA, and RUN_NAME read them equal to four digits at every corner. Running one state on the schematic is step 2.
+     - benches/loopgain.sp still runs both states on the schematic OTA, and the sign-off run of commit d953394 on 2026-12-23 read them equal to four digits at every corner. Running one state on the schematic is step 2.
    * - 28
      - CI does not fit its minutes once the sampled gain rows and the stretch transients run
      - serious
      - a CI table with every item's measured cost, and the sampled top-cell rows only once the total fits
-     - The closing note of each landing gives CI's wall time; RUN_NAME took RUN_TIME on 8 cores. The README's CI table is step 2, and the sampled top-cell rows are step 5.
+     - The closing note of each landing gives CI's wall time; the sign-off run of commit d953394 on 2026-12-23 took RUN_TIME on 8 cores. The README's CI table is step 2, and the sampled top-cell rows are step 5.
    * - 29
      - the optimiser would score a network other than the one the rows judge
      - serious

@@ -95,14 +95,19 @@ def _model_terms(card, name, path):
     return terms
 
 
-def read_kit(pdk_root=None, section="tt"):
-    """The kit's xhigh_po core and its five width wrappers, checked against the form the correction expects."""
+def _library(pdk_root):
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise ModelError("PDK_ROOT is not set")
     library = Path(root) / LIBRARY
     if not library.is_file():
         raise ModelError(f"{library}: model library not found")
+    return library
+
+
+def read_kit(pdk_root=None, section="tt"):
+    """The kit's xhigh_po core and its five width wrappers, checked against the form the correction expects."""
+    library = _library(pdk_root)
 
     includes = _section_includes(library, section)
     resistors = _one(includes, "continuous/models_resistors.spice", library)
@@ -255,12 +260,7 @@ def evaluate(expression, scope):
 
 def kit_globals(pdk_root=None, process="tt"):
     """The kit's global parameters that xhigh_po reads, from the section's parameter files."""
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise ModelError(f"{library}: model library not found")
+    library = _library(pdk_root)
     includes = _section_includes(library, process)
     scope = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0, "corner_factor": 1.0,
              "process_mc_factor": 1.0, "mismatch_factor": 1.0}

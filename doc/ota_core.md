@@ -50,22 +50,22 @@ The load diodes and steered devices run at 1.5 uA/um, where their Vsg is about 1
 
 benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz and the CMFB loop. Set-up B is the integrator with the extracted gain network, int_cap and the DAC's conductance, at codes 0, 16 and 31 with RZ high and once with RZ low. Each set-up runs in both chopper states. The bench leaves out the top-level wiring between the cells.
 
-The schematic's figures from the sign-off run of 2026-12-22 (`signoff run signoff/ct_integrator.toml --only spec,faults`) are below. The integrator loop's crossing and margin are the lowest over its four states and both chopper states, and the chopper states gave the same figures.
+The schematic's figures from the sign-off run of commit d953394 on 2026-12-23 (`signoff run signoff/ct_integrator.toml`), on the corrected xhigh_po model, are below. The integrator loop's crossing and margin are the lowest over its four states and both chopper states, and the chopper states gave the same figures. doc/studies/resistor_model.md sets them beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
 
 | corner | DC gain (dB) | crossing (MHz) | phase margin (deg) | CMFB crossing (MHz) | CMFB phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | 85.9 | 33.6 | 64.8 | 3.44 | 88.0 |
-| ss_hot | 81.0 | 25.6 | 62.5 | 3.23 | 81.8 |
-| ff_cold | 88.7 | 42.5 | 65.6 | 3.05 | 96.3 |
-| fs | 85.2 | 32.8 | 64.9 | 3.67 | 83.6 |
-| sf | 86.4 | 34.5 | 64.8 | 1.66 | 103.0 |
+| tt | 85.9 | 33.6 | 64.7 | 3.43 | 87.9 |
+| ss_hot | 77.6 | 20.8 | 57.3 | 2.69 | 81.5 |
+| ff_cold | 87.3 | 43.8 | 66.2 | 3.06 | 97.1 |
+| fs | 85.2 | 32.7 | 64.9 | 3.67 | 83.6 |
+| sf | 86.4 | 34.4 | 64.7 | 1.66 | 103.0 |
 
-At ss 125 C the states read as follows.
+The drawn OTA misses the crossing (25 MHz) and the margin (60 degrees) at ss_hot. At ss 125 C the states read as follows.
 
 | state | crossing (MHz) | phase margin (deg) |
 |---|---|---|
-| code 0, RZ high | 34.7 | 97.1 |
-| code 16, RZ high | 31.2 | 103.9 |
-| code 31, RZ high | 25.6 | 120.5 |
-| RZ low | 50.3 | 62.5 |
-| unity feedback (set-up A) | 53.4 | 60.8 |
+| code 0, RZ high | 32.0 | 98.6 |
+| code 16, RZ high | 28.1 | 107.4 |
+| code 31, RZ high | 20.8 | 129.0 |
+| RZ low | 47.2 | 57.3 |
+| unity feedback (set-up A) | 50.1 | 55.7 |
