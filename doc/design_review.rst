@@ -150,7 +150,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - CI does not fit its minutes once the sampled gain rows and the stretch transients run
      - serious
      - a CI table with every item's measured cost, and the sampled top-cell rows only once the total fits
-     - The closing note of each landing gives CI's wall time; the sign-off run of commit d953394 on 2026-12-23 took RUN_TIME on 8 cores. The README's CI table is step 2, and the sampled top-cell rows are step 5.
+     - The closing note of each landing gives CI's wall time; the sign-off run of commit d953394 on 2026-12-23 took 17 min 45 s on 8 cores with the build (spec 556 s, faults 476 s). The README's CI table is step 2, and the sampled top-cell rows are step 5.
    * - 29
      - the optimiser would score a network other than the one the rows judge
      - serious

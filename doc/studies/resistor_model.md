@@ -38,7 +38,7 @@ The network bench (benches/network_gain.sp) drives the rc-extracted gain_network
 
 | corner | R_REF stock (ohm) | R_REF corrected (ohm) | code 0 stock (dB) | code 0 corrected (dB) | code 31 stock (dB) | code 31 corrected (dB) | DNL stock (LSB) | DNL corrected (LSB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3868 | 3854 | -8.064 | -8.065 | 7.595 | 7.594 | 0.127 | 0.127 |
+| tt | 3868 | 3854 | -8.064 | -8.065 | 7.595 | 7.593 | 0.127 | 0.127 |
 | ss 125 C | 3885 | 3300 | -8.108 | -8.158 | 7.505 | 7.441 | 0.140 | 0.153 |
 | ff -40 C | 3763 | 4225 | -8.046 | -8.031 | 7.651 | 7.676 | 0.141 | 0.149 |
 | fs | 3891 | 3877 | -8.071 | -8.071 | 7.580 | 7.579 | 0.127 | 0.127 |
