@@ -15,8 +15,14 @@ spec = importlib.util.spec_from_file_location("bench_run", RUNNER)
 runner = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(runner)
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 KIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+
+@pytest.fixture(autouse=True)
+def pdk_root():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
 
 
 def case(tmp_path, name):
