@@ -9,8 +9,9 @@ from string import Template
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from hubris import models
+
+CASES = Path(__file__).resolve().parent / "cases"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -25,9 +26,10 @@ def run_ngspice(deck, tmp_path, **values):
     if not (Path(pdk_root) / MODELS).is_file():
         pytest.fail("sky130A combined models are missing under $PDK_ROOT")
 
-    correction = ROOT / "build" / "models" / "res_xhigh_po.spice"
-    if not correction.is_file():
-        pytest.fail(f"{correction} is missing; make models writes it")
+    try:
+        correction = models.corrected_path()
+    except models.ModelError as error:
+        pytest.fail(str(error))
 
     text = Template((CASES / deck).read_text()).substitute(PDK_ROOT=pdk_root,
                                                           XHIGH_PO=correction, **values)

@@ -18,7 +18,7 @@ BENCH = ROOT / "benches" / "network_gain.sp"
 POST = ROOT / "benches" / "network_post.py"
 DESIGN = ROOT / "design" / "gain_network.yaml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-CORRECTION = ROOT / "build" / "models" / "res_xhigh_po.spice"
+RUNNER = ROOT / "benches" / "run.py"
 
 CODES = 32
 REFERENCE = 16
@@ -35,7 +35,8 @@ END_TOLERANCE_DB = 0.02
 DNL_TOLERANCE_LSB = 0.01
 
 # Code 16 in absolute terms catches a scale error shared by every resistor, which the
-# relative figures hide. It reads 0.006 dB above the hand value. A factor of 2 in r_device
+# relative figures hide. It reads 0.037 dB above the hand value, mostly because the hand value takes
+# r_device at the kit's 25 C and the corrected model runs at 27 C. A factor of 2 in r_device
 # moves it by 5 dB, in tap_ohm by 0.25 dB or more, and in rz_ohm by 0.09 dB or more, which
 # the ends catch instead.
 REFERENCE_TOLERANCE_DB = 0.1
@@ -113,28 +114,22 @@ class Run:
 
 
 def assemble(folder, pdk_root):
+    """The netlist and a header as signoff's command mode gives them, at tt."""
     netlist = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(folder)],
                              cwd=ROOT, capture_output=True, text=True, timeout=120)
     if netlist.returncode != 0:
         return f"hubris.netlist exited with {netlist.returncode}:\n{netlist.stderr}"
 
-    body = BENCH.read_text().splitlines()[1:]
-    if not any("{vdd}" in line for line in body):
+    if not any("{vdd}" in line for line in BENCH.read_text().splitlines()[1:]):
         return f"{BENCH.name} no longer feeds the network from {{vdd}}"
-    header = ["gain_network bench at tt on the schematic",
-              f".include {CORRECTION}",
-              f".lib {pdk_root}/{MODELS} tt",
-              f".include {folder / 'gain_network.spice'}",
-              ".param vdd=1.8",
-              ".temp 27"]
-    (folder / "network_gain.sp").write_text("\n".join(header + body) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    header = ["* tt on the schematic", f".lib {pdk_root}/{MODELS} tt", ".temp 27",
+              ".param vdd=1.8"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
     return ""
 
 
 def run_bench(folder):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
+    if shutil.which("ngspice") is None:
         return Run("ngspice is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -142,26 +137,30 @@ def run_bench(folder):
     if not (Path(pdk_root) / MODELS).is_file():
         return Run(f"no {MODELS} under PDK_ROOT={pdk_root}")
 
-    if not CORRECTION.is_file():
-        return Run(f"{CORRECTION} is missing; make models writes it")
-
     problem = assemble(folder, pdk_root)
     if problem:
         return Run(problem)
 
+    # through the runner, with the corrected resistor model, as the sign-off runs it
+    environment = {name: value for name, value in os.environ.items()
+                   if name != "SPICE_USERINIT_DIR"}
+    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "gain_network.spice"))
     start = time.monotonic()
     try:
-        done = subprocess.run([ngspice, "-b", "network_gain.sp"], cwd=folder,
-                              capture_output=True, text=True, timeout=600)
+        done = subprocess.run([sys.executable, str(RUNNER), str(BENCH), "--post", str(POST),
+                               "--expect", "low_db", "high_db", "dnl_lsb"],
+                              cwd=ROOT, env=environment, capture_output=True, text=True,
+                              timeout=600)
     except subprocess.TimeoutExpired:
-        return Run("ngspice timed out after 600 s", seconds=time.monotonic() - start)
+        return Run("the runner timed out after 600 s", seconds=time.monotonic() - start)
     run = Run(seconds=time.monotonic() - start, log=done.stdout + done.stderr)
     if done.returncode != 0:
-        run.problem = f"ngspice exited with {done.returncode} {run.note}:\n{run.log[-3000:]}"
+        run.problem = f"benches/run.py exited with {done.returncode} {run.note}:\n{run.log[-3000:]}"
         return run
 
     # printed figures
-    for line in done.stdout.splitlines():
+    for line in (folder / "run.log").read_text().splitlines():
         match = FIGURE.match(line)
         if match and match[1].startswith(("mag_db_", "phase_deg_")):
             run.values[match[1]] = float(match[2])
@@ -170,21 +169,15 @@ def run_bench(folder):
                        f"{run.note}:\n{run.log[-3000:]}")
         return run
 
-    # post script, as the sign-off runs it
-    (folder / "run.log").write_text(done.stdout)
-    post = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60, env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    if post.returncode != 0:
-        run.problem = f"network_post.py exited with {post.returncode}:\n{post.stderr}"
-        return run
-    for line in post.stdout.splitlines():
+    post = (folder / "post.log").read_text()
+    for line in post.splitlines():
         match = FIGURE.match(line)
         if not match:
             run.problem = f"network_post.py printed an unreadable line: {line!r}"
             return run
         run.figures[match[1]] = float(match[2])
     if set(run.figures) != {"low_db", "high_db", "dnl_lsb"}:
-        run.problem = f"network_post.py printed {sorted(run.figures)}:\n{post.stdout}"
+        run.problem = f"network_post.py printed {sorted(run.figures)}:\n{post}"
     return run
 
 
