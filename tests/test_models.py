@@ -152,6 +152,19 @@ def test_changed_body_fails(kit_copy, tmp_path, old, new, message):
     assert not out.exists()
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("rend2 t2 r1 reshead r = {rhead}", "rend2 t2 r1 reshead r = {rhead}\ncpar t1 sub 1f", "cpar"),
+    ("rend2 t2 r1 reshead r = {rhead}", "rend2 t2 r1 reshead r = {2*rhead}", "head resistor"),
+    (".model reshead r tc1", ".model resextra r tc1 = 0\n.model reshead r tc1", "resextra"),
+], ids=["extra_element", "changed_head", "extra_model"])
+def test_changed_core_fails(kit_copy, tmp_path, old, new, message):
+    edit(kit_copy / RESISTORS, old, new)
+    out = tmp_path / "res_xhigh_po.spice"
+    with pytest.raises(ModelError, match=message):
+        models.write(out, pdk_root=kit_copy)
+    assert not out.exists()
+
+
 def test_changed_wrapper_fails(kit_copy, tmp_path):
     edit(kit_copy / WRAPPERS, "sky130_fd_pr__res_xhigh_po l=l w=5.73", "sky130_fd_pr__res_xhigh_po l=l w=5.70")
     out = tmp_path / "res_xhigh_po.spice"
