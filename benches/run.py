@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Run one bench in signoff's command mode, with the corrected xhigh_po model read before the kit."""
+"""Run one bench in signoff's command mode, with the corrected xhigh_po model read before the kit.
+
+signoff runs this file with the system python3, so it imports nothing from hubris: the path of
+the correction and the reading of a .lib section are written here again, beside hubris.models.
+"""
 
 import argparse
 import math
@@ -51,7 +55,8 @@ def assemble(bench, header, netlist, model=MODEL):
     for number, line in enumerate(body, start=2):
         # signoff's header loads the corner's models; a bench that loads its own would
         # bring the stock xhigh_po back in front of the correction's users
-        if INCLUDE.match(line) and INCLUDE.match(line)[1].lower() == "lib":
+        include = INCLUDE.match(line)
+        if include and include[1].lower() == "lib":
             raise BenchError(f"{bench}:{number}: the bench loads a model library itself: {line.strip()}")
     return "\n".join([lines[0], f".include {model}", f".include {header}", f".include {netlist}",
                       *body, ".end"]) + "\n"

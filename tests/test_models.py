@@ -39,13 +39,15 @@ def noise_ratio(noise, ohm, temp_c):
 
 @pytest.fixture(scope="module")
 def corrected(tmp_path_factory):
-    figures, log = run_ngspice("models_xhigh.sp", tmp_path_factory.mktemp("corrected"))
+    figures, log = run_ngspice("models_xhigh.sp", tmp_path_factory.mktemp("corrected"),
+                               WHICH="with the correction", CORRECTION=f".include {models.corrected_path()}")
     return sweep(figures, log), log
 
 
 @pytest.fixture(scope="module")
 def stock(tmp_path_factory):
-    figures, log = run_ngspice("models_xhigh_stock.sp", tmp_path_factory.mktemp("stock"))
+    figures, log = run_ngspice("models_xhigh.sp", tmp_path_factory.mktemp("stock"),
+                               WHICH="with the stock model", CORRECTION="* stock xhigh_po: no correction read")
     return sweep(figures, log), log
 
 
@@ -143,20 +145,10 @@ def test_copied_kit_reads(kit_copy):
     ("abs(v(t1,t2))", "0", "v\\(t1,t2\\)"),
     ("/ (sub1+sub2*tanh(sub3*sub5)) }", "/ (sub1+sub2*tanh(sub3*sub5)) * (1-2.47e-3*(temper-25)) }",
      "temper"),
-], ids=["no_voltage", "temper"])
-def test_changed_body_fails(kit_copy, tmp_path, old, new, message):
-    edit(kit_copy / RESISTORS, old, new)
-    out = tmp_path / "res_xhigh_po.spice"
-    with pytest.raises(ModelError, match=message):
-        models.write(out, pdk_root=kit_copy)
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("old, new, message", [
     ("rend2 t2 r1 reshead r = {rhead}", "rend2 t2 r1 reshead r = {rhead}\ncpar t1 sub 1f", "cpar"),
     ("rend2 t2 r1 reshead r = {rhead}", "rend2 t2 r1 reshead r = {2*rhead}", "head resistor"),
     (".model reshead r tc1", ".model resextra r tc1 = 0\n.model reshead r tc1", "resextra"),
-], ids=["extra_element", "changed_head", "extra_model"])
+], ids=["no_voltage", "temper", "extra_element", "changed_head", "extra_model"])
 def test_changed_core_fails(kit_copy, tmp_path, old, new, message):
     edit(kit_copy / RESISTORS, old, new)
     out = tmp_path / "res_xhigh_po.spice"

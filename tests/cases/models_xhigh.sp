@@ -1,7 +1,9 @@
-sky130_fd_pr__res_xhigh_po resistance and noise at tt with the correction
+sky130_fd_pr__res_xhigh_po resistance and noise at tt, $WHICH
 * Each device is fed about 10 mV of dc from its current source, so the body's
 * voltage coefficient stays near 1. The same source carries the ac probe.
-.include $XHIGH_PO
+* tests/test_models.py runs this deck with the correction read first and again
+* with the stock model alone, for the figures printed beside the corrected ones.
+$CORRECTION
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 iwide 0 wide dc 38e-6 ac 1
