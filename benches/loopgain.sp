@@ -5,7 +5,8 @@ ct_integrator loop-gain testbench: Tian's probe on ota_core in set-ups A and B
 * driven side. One run injects voltage and the next current, for each state of B in
 * each chopper state, and benches/loopgain_post.py combines the two returns into the
 * loop gain.
-* r_dac, c_load, vin_cm, vcmo and ibias come from the design values include.
+* c_load, vin_cm, vcmo, ibias and i_pair come from the design values include, and
+* the DAC's conductance from the bench DAC include.
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -34,7 +35,7 @@ Va_sp a_lp a_xn {vcmo - vin_cm}
 Va_sn a_ln a_xp {vcmo - vin_cm}
 
 * B, integrator loop in one of four states: codes 0, 16 and 31 with RZ high, and
-* code 16 with RZ low. The DAC's conductance returns to AC ground.
+* code 16 with RZ low. The bench DAC's conductance returns to AC ground.
 * The integrator has no DC path of its own, so its outputs would float apart at DC.
 * 1e9 H in series with the common-mode shift joins each side of X to its output, and
 * at 1 Hz its 6 Gohm is far above the network's kilohms.
@@ -45,8 +46,7 @@ Vb_s31 b_s31 0 0
 Xb_net vcm vcm b_sp b_sn b_xp b_xn
 + b_s0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 b_s16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 b_s31
 + b_rz 0 gain_network
-Rb_dp b_sp vcm {r_dac}
-Rb_dn b_sn vcm {r_dac}
+Xb_dac b_sp b_sn vcm bench_dac_load
 Lb_p b_xp b_hp 1e9
 Vb_hp b_ln b_hp {vcmo - vin_cm}
 Lb_n b_xn b_hn 1e9
@@ -62,10 +62,13 @@ Ib_n 0 b_on dc 0 ac 0 180
 Cb_p b_lp 0 {c_load}
 Cb_n b_ln 0 {c_load}
 
-* The operating point converges directly at some corners only. Where it does not,
-* source stepping takes it, because gmin stepping can drive the xhigh_po models past
-* their range, and ngspice then reports an error.
-.nodeset v(a_op)={vcmo} v(a_on)={vcmo} v(a_xp)={vin_cm} v(a_xn)={vin_cm}
+* the pair's design current, read back beside the simulated ones
+Vpair pair_design 0 {i_pair}
+
+* Gmin stepping can drive the xhigh_po models past their range, where ngspice reports
+* an error, so an operating point that does not converge directly is left to source
+* stepping. No nodeset is given, so that the operating-point check sees the state that
+* the circuit reaches by itself.
 .options gminsteps=0
 
 .control
@@ -73,12 +76,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* supply level for the select and chopper lines, then every state by alter
+* supply level for the select and chopper lines, then every state by alter.
+* On the symmetric schematic the two chopper states read the same to four digits,
+* so only CHA high is run.
 op
 let high = v(vdd)
 set supply = $&high
 destroy all
-foreach flag 1 0
+foreach flag 1
   let level = $supply * $flag
   alter vcha dc = $&level
   let level = $supply * (1 - $flag)
@@ -92,6 +97,18 @@ foreach flag 1 0
     alter vb_s31 dc = $&level
     let level = $supply * ($case ne 32)
     alter vb_rz dc = $&level
+
+    * operating point of both set-ups, for the latch check
+    op
+    let a_cm = (v(a_op) + v(a_on)) / 2
+    let b_cm = (v(b_op) + v(b_on)) / 2
+    let a_pair_a = @m.xa_ota.xmpa.msky130_fd_pr__pfet_01v8[id]
+    let a_pair_b = @m.xa_ota.xmpb.msky130_fd_pr__pfet_01v8[id]
+    let b_pair_a = @m.xb_ota.xmpa.msky130_fd_pr__pfet_01v8[id]
+    let b_pair_b = @m.xb_ota.xmpb.msky130_fd_pr__pfet_01v8[id]
+    set name = op_{$flag}_{$case}
+    wrdata $name a_cm b_cm v(vcmo) v(pair_design) a_pair_a a_pair_b b_pair_a b_pair_b
+    destroy all
 
     * voltage injection: each return is minus the driven side over the load side
     alter @va_p[acmag] = 1

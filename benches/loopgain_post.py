@@ -7,7 +7,13 @@ import os
 import sys
 from pathlib import Path
 
+import oppoint
+
 CHOPPER = {"1": "cha", "0": "chb"}
+# The bench runs CHA high only, because the symmetric schematic reads the same in both
+# states. The extracted cells will run both.
+STATES = ("1",)
+SETUPS = {"a": "unity feedback", "b": "integrator"}
 INTEGRATOR = {"0": "code0", "16": "code16", "31": "code31", "32": "open"}
 REFERENCE_CASE = "16"
 COLUMNS = ("a", "cm", "b")
@@ -159,6 +165,25 @@ def case_gains(folder, flag, case):
                          for name in COLUMNS}
 
 
+def check_points(folder, flag):
+    """Output common mode and pair currents of both set-ups at each operating point of a state,
+    and the list of what is off there."""
+    found, problems = {}, []
+    for case, name in INTEGRATOR.items():
+        try:
+            point = oppoint.read_point(folder / f"op_{flag}_{case}")
+            for setup, words in SETUPS.items():
+                figures, off = oppoint.judge(point, f"{words}, {name} {CHOPPER[flag]}",
+                                             cm=f"{setup}_cm",
+                                             pairs=(f"{setup}_pair_a", f"{setup}_pair_b"))
+                found.update({f"op_{key if key.startswith(setup) else f'{setup}_{key}'}"
+                              f"_{name}_{CHOPPER[flag]}": value for key, value in figures.items()})
+                problems += off
+        except oppoint.OpError as error:
+            raise PostError(str(error)) from None
+    return found, problems
+
+
 def state_figures(folder, flag):
     """Figures of every loop in one chopper state.
 
@@ -184,13 +209,26 @@ def state_figures(folder, flag):
     return figures
 
 
-def figures(folder):
+def figures(folder, flags=None, problems=None):
+    """Every figure of the run; what is off at the operating points goes into problems.
+
+    An operating point that is off is a failed row of its own (op_off = 1) rather than a
+    void run, because signoff counts a void run as no catch of a planted fault.
+    """
     folder = Path(folder)
-    states = {}
-    for flag in CHOPPER:
+    states, off = {}, []
+    for flag in flags or STATES:
+        points, found = check_points(folder, flag)
+        states.update(points)
+        off += found
         states.update(state_figures(folder, flag))
+    if problems is not None:
+        problems += off
     result = {name: lowest(states, f"{name}_")
               for name in ("dc_gain_db", "ugbw_mhz", "pm_deg", "cmfb_ugbw_mhz", "cmfb_pm_deg")}
+    result["op_off"] = 1.0 if off else 0.0
+    result["chopper_cha"] = 1.0 if "1" in (flags or STATES) else 0.0
+    result["chopper_chb"] = 1.0 if "0" in (flags or STATES) else 0.0
     result.update(states)
     return result
 
@@ -200,11 +238,14 @@ def main():
     if not folder:
         print("loopgain_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    problems = []
     try:
-        result = figures(folder)
+        result = figures(folder, problems=problems)
     except PostError as error:
         print(f"loopgain_post: {error}", file=sys.stderr)
         return 1
+    for problem in problems:
+        print(f"loopgain_post: {problem}", file=sys.stderr)
     # a margin without a crossing is left unprinted, so its row has no value
     for name, value in result.items():
         if value is not None:

@@ -25,7 +25,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the output chopper could not conduct at 0.9 V
      - serious
      - chopper at the folding nodes
-     - templates/ota_core.spice.j2 puts the output chopper's NMOS switches between the folding nodes and the NMOS cascodes. benches/loopgain.sp runs every loop in both chopper states, and the sign-off run of commit d953394 on 2026-12-23, on the corrected resistor model, read the same figures in both states at every corner (at ss 125 C, 77.6 dB of DC gain and 20.8 MHz at code 31 in each state). The layout is hubris:cell:ota_core.
+     - templates/ota_core.spice.j2 puts the output chopper's NMOS switches between the folding nodes and the NMOS cascodes. The sign-off run of commit d953394 on 2026-12-23 ran every loop in both chopper states on the corrected resistor model and read the same figures in both at every corner. Since then the schematic runs CHA high only (finding 27). The layout is hubris:cell:ota_core.
    * - 4
      - the loop gain crosses 0 dB twice
      - serious
@@ -45,7 +45,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the noise budget did not close at ss 125 C
      - serious
      - budget rebuilt from kit figures
-     - The seed rebuilds the budget per corner from the tables (doc/studies/ota_seed.md) and predicts a miss at ss 125 C. The bench row is ct_integrator:spec:noise_10k.
+     - benches/noise.sp measures the top cell at every corner with its per-group breakdown (doc/ct_integrator.md). The sign-off run of the tree of this commit (2026-12-23) reads 44.3 nV/rtHz at ss 125 C and 36.3 at tt on the schematic network, which stand in ct_integrator:spec:noise_10k/schematic.
    * - 8
      - bandwidth and supply current did not close together
      - serious
@@ -90,7 +90,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the bench DAC had no conductance
      - serious
      - every bench that closes or probes the loop carries R_D = 1.13 R_REF
-     - The seed puts the DAC's conductance into the noise gain and the loop's G_par, and tests/test_seed.py holds the noise gain at code 16 against 3 + 1/1.13. The noise bench and its ideal-amplifier check are ct_integrator:spec:noise_10k.
+     - build/netlist/bench_dac.spice (templates/bench_dac.spice.j2) gives every closed-loop bench and set-up B a noiseless R_D = 1.13 R_REF from the design files. tests/test_bench_dac.py runs the network, int_cap and bench DAC around an ideal amplifier: 3.669 times its input source at code 16, against 3.672 from the network's conductances. The plan's 3.88 within 2% stays a listed miss (hubris:check:noise_gain_3p88), because the schematic network's code-16 gain is 8% above 1.
    * - 17
      - capacitors over the resistor array clash with its routes
      - serious
@@ -110,7 +110,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the noise cross-check dropped the DAC's conductance
      - serious
      - the servo run keeps the noiseless R_D to 0.40 V
-     - Not built yet: the noise bench and its cross-check stand in ct_integrator:spec:noise_10k.
+     - tests/test_noise_bench.py runs a servo deck (tests/cases/noise_servo.sp) with R_D from each summing node to a fixed 0.40 V and a 1 Gohm noiseless servo from each output. At tt it reads 36.280 nV/rtHz against the bench's 36.280.
    * - 21
      - the kit's xhigh_po body is noiseless and has no temperature coefficient in ngspice
      - serious
@@ -120,7 +120,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the drawn OTA misses the noise row by a fifth, and the plain folded cascode has no candidate that closes
      - serious
      - the optimiser searches the widened space on the real benches, and the row keeps its best figure with three recorded attempts
-     - Not built yet: the noise bench (step 2) stands in ct_integrator:spec:noise_10k, the optimiser in hubris:part:optimiser, and the attempts are step 3 (doc/studies/attempts.md).
+     - The noise bench reads every corner with its groups, the sign-off run of the tree of this commit (2026-12-23): 44.3 nV/rtHz at ss 125 C, of which the pair gives 30.6, the sinks 20.8, the network 19.2, the degeneration 9.1 and the top sources 8.9. The optimiser is hubris:part:optimiser, and the attempts are step 3 (doc/studies/attempts.md).
    * - 23
      - the CMFB's reference devices leave saturation, and headroom was checked only on the seed's model
      - serious
@@ -130,7 +130,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the closed-loop benches' feedback sign cannot be checked at the operating point
      - serious
      - one bench-DAC include, and a transient from a differential start that must settle
-     - Not built yet: the bench DAC and its sign test come with the ct_integrator schematic in step 2 (hubris:cell:ct_integrator).
+     - build/netlist/bench_dac.spice fixes the sign of every closed-loop bench. tests/test_feedback_sign.py releases the outputs from 40 mV at tt and requires them to settle below 1 mV within 1200 points (-4.8 nV after 610), and applies tests/faults/dac_sign_flipped.patch to a copy of the tree, where they run to the rails (+1.611 V).
    * - 25
      - the CMFB loop was probed with the wrong load
      - serious
@@ -145,7 +145,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - on a symmetric schematic the two chopper states repeat each other
      - minor
      - the schematic items may run one state, and the extracted cells run both
-     - benches/loopgain.sp still runs both states on the schematic OTA, and the sign-off run of commit d953394 on 2026-12-23 read them equal to four digits at every corner. Running one state on the schematic is step 2.
+     - benches/loopgain.sp and benches/noise.sp run CHA high only on the schematic, and the loop-gain bench prints chopper_cha = 1 and chopper_chb = 0. loopgain_post.py reads both states when a bench runs both, which the extracted cells will.
    * - 28
      - CI does not fit its minutes once the sampled gain rows and the stretch transients run
      - serious
@@ -166,6 +166,41 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - serious
      - the hand seed's scan is the analysis, and the three attempts are simulated
      - Not built yet: doc/studies/attempts.md and the out_of_reach entry are step 3. No row carries out_of_reach, and no attempt has been recorded.
+   * - 32
+     - the code-31 crossing is one pole, and half of its capacitance is the network and the load
+     - serious
+     - the crossing formula with the C_eff split guides the screen and attempt 2
+     - Not built yet: the optimiser's screen (hubris:part:optimiser) and attempt 2.
+   * - 33
+     - the steered top sources sit in triode, and the CMFB loses its range at sf with a high folding node
+     - serious
+     - a role list names the steered tops and the CMFB devices for the headroom figure
+     - Not built yet: the supply bench's headroom figure comes with ct_integrator:spec:supply_current.
+   * - 34
+     - a latched operating point reads as a weak loop
+     - serious
+     - every closed-loop bench prints the output common mode and the pair's current, and a transient from VDD ramping up shows the state reached
+     - benches/noise_post.py and benches/loopgain_post.py print op_off = 1 past 0.1 V from VCMO or 20% from the pair's 170 uA, which the rows extra_noise_oppoint and extra_loopgain_oppoint fail, and no bench sets a nodeset. tests/test_noise_bench.py forces the pair off and reads op_off = 1, tests/test_loopgain_post.py holds each bound, and tests/test_feedback_sign.py ramps VDD to 0.873 V and 161.4 uA at tt. The fault tail_tenth_oppoint of signoff/ct_integrator.toml plants a tenth of the tail current, which that row must catch.
+   * - 35
+     - the recycling folded cascode does not rescue the rows
+     - serious
+     - attempt 2 stays the plain folded cascode
+     - Not built yet: doc/studies/attempts.md, step 3.
+   * - 36
+     - a sizing chosen at ss 125 C alone fails at ff -40 C and sf
+     - serious
+     - every trial runs all five corners
+     - Not built yet: hubris:invariant:all_corner_sizes.
+   * - 37
+     - the solver and the benches place SW1 differently, and the network's capacitance hides in the tap lines
+     - serious
+     - the solver models SW1 where the block has it, and the code-16 gain into the DAC is held within 5%
+     - Not built yet. The noise-gain check of tests/test_bench_dac.py shows the schematic network's code-16 gain 8% above 1, because it lacks the solver's R_A wiring (hubris:check:noise_gain_3p88).
+   * - 38
+     - a DAC resistor that does not follow the network over temperature flatters ss 125 C
+     - serious
+     - one bench-DAC include gives R_D the network's temperature behaviour
+     - build/netlist/bench_dac.spice gives R_D the tc1, tc2 and tnom of the kit's xhigh_po body, and tests/test_bench_dac.py holds it at -40, 27 and 125 C within 1e-4. The loop-gain and noise rows were rerun on it: 19.6 MHz at code 31 and 44.3 nV/rtHz at ss 125 C. R_D/R_REF reads 1.033 at ss 125 C and 1.212 at ff -40 C, not 1.13, because R_REF holds the switches (hubris:check:dac_tracking).
 
 Second review of the plan
 -------------------------
@@ -180,6 +215,6 @@ These three cases are findings 15 to 17 above, as they stood when the gain netwo
    * - 1. whole devices in R_A's fixed part carry the full current, so THD misses -90 dB
      - Fixed. The fixed part is built from series-parallel groups of four devices (two pairs in series), so each device carries half the current at the same resistance (hubris/network.py, block kind "group"), and the layout draws each group in one block with a jumper in its fifth slot. Not simulated yet: the THD bench is hubris:stretch:thd_1k.
    * - 2. the bench DAC has no conductance, so the noise row passes where the real DAC breaks it
-     - Not built yet. The noise and loop-gain benches must load SUMP and SUMN with the DAC's conductance; the rule stands in the ct_integrator:spec:noise_10k row of signoff/pending.
+     - Fixed. The bench DAC include loads SUMP and SUMN with R_D = 1.13 R_REF in the noise bench and in set-up B of the loop-gain bench (finding 16).
    * - 3. the capacitors cannot go over the resistor array, because both need met3 and met4
      - Not built yet. The gain network's links and taps take met3 and met4 over the whole array, so the capacitors go over ota_core; the rule stands in the hubris:cell:int_cap row.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from hubris import network, ota
+from hubris import models, network, ota
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,6 +45,21 @@ def render_int_cap(seed_path=ota.SEED_PATH, design_path=ota.DESIGN_PATH):
     return _template("int_cap.spice.j2").render(**ota.int_cap(seed_path, design_path))
 
 
+def render_ct_integrator():
+    return _template("ct_integrator.spice.j2").render(codes=range(network.CODES))
+
+
+def render_bench_dac(design_path=ota.DESIGN_PATH):
+    gain = ota.dac_gain(design_path)
+    try:
+        kit = models.read_kit()
+    except models.ModelError as error:
+        raise ota.DrawnError(f"bench DAC: {error}") from None
+    body = kit.models["resbody"]
+    return _template("bench_dac.spice.j2").render(
+        gain=f"{gain:.6g}", kit_source=f"{kit.resistors.name} under $PDK_ROOT", **{term: body[term] for term in models.TEMPERATURE_TERMS})
+
+
 def render_bench_values(seed_path=ota.SEED_PATH, design_path=ota.DESIGN_PATH):
     values = ota.bench_values(seed_path, design_path)
     lines = ["* Design values of the testbenches",
@@ -59,7 +74,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     renderers = {"gain_network": render_gain_network, "ota_core": render_ota_core,
                  "chopper_in": render_chopper_in, "int_cap": render_int_cap,
-                 "bench_values": render_bench_values}
+                 "ct_integrator": render_ct_integrator, "bench_values": render_bench_values,
+                 "bench_dac": render_bench_dac}
     texts = {}
     try:
         for cell, render in renderers.items():

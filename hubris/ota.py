@@ -242,9 +242,17 @@ def bench_values(seed_path=SEED_PATH, design_path=DESIGN_PATH):
     load_pf = sum(_positive(design, f"load.{key}", d)
                   for key in ("next_stage_pf", "plate_pf", "wiring_pf"))
     r_ref = _positive(seed, "network.r_ref_ohm", s)
+    pair = changed({"pair": _seed_device(seed, "pair", s)},
+                   {"pair": _get(design, "ota.drawn.devices", d).get("pair", {})}, d)["pair"]
     return {"r_ref": r_ref,
             "r_dac": r_ref * _positive(design, "dac.r_d_per_r_ref", d),
             "c_load": load_pf * 1e-12,
             "vin_cm": _positive(design, "vin_cm_v", d),
             "vcmo": _positive(design, "vcmo_v", d),
-            "ibias": _positive(design, "ota.bias.ibias_ua", d) * 1e-6}
+            "ibias": _positive(design, "ota.bias.ibias_ua", d) * 1e-6,
+            "i_pair": pair["current_ua"] * 1e-6}
+
+
+def dac_gain(design_path=DESIGN_PATH):
+    """Bench DAC volts per volt of differential output."""
+    return _positive(_load(design_path), "dac.bench_gain", str(design_path))

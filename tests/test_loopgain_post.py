@@ -1,12 +1,16 @@
 import cmath
 import importlib.util
 import math
+import re
+import sys
 from pathlib import Path
 
 import pytest
 from spice_runner import run_ngspice
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "loopgain_post.py"
+# the bench scripts import their neighbours, as when signoff runs them
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("loopgain_post", SCRIPT)
 post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
@@ -51,7 +55,19 @@ def write_returns(path, frequencies, columns):
 LOOPS = ("a", "cm") + tuple(post.INTEGRATOR.values())
 
 
+# a balanced operating point of both set-ups, written as the bench writes it
+POINT = {"a_cm": 0.89, "b_cm": 0.87, "v(vcmo)": 0.9, "v(pair_design)": 170e-6,
+         "a_pair_a": 165e-6, "a_pair_b": 165e-6, "b_pair_a": 160e-6, "b_pair_b": 160e-6}
+
+
+def write_point(path, point):
+    Path(path).write_text(" ".join(["vdd", *point]) + "\n"
+                          + " ".join(repr(value) for value in [1.8, *point.values()]) + "\n")
+
+
 def write_state(folder, flag, loops):
+    for case in post.INTEGRATOR:
+        write_point(folder / f"op_{flag}_{case}", POINT)
     for case, name in post.INTEGRATOR.items():
         columns = {"a": loops["a"], "cm": loops["cm"], "b": loops[name]}
         voltage = {column: [voltage_return(gain) for gain in gains]
@@ -65,6 +81,12 @@ def write_state(folder, flag, loops):
 def write_design(folder, cha=None, chb=None):
     for flag, changes in (("1", cha), ("0", chb)):
         write_state(folder, flag, {name: NOMINAL for name in LOOPS} | (changes or {}))
+
+
+@pytest.fixture(autouse=True)
+def both_states(monkeypatch):
+    """The reading of two chopper states, which the extracted cells will run."""
+    monkeypatch.setattr(post, "STATES", ("1", "0"))
 
 
 def printed(capsys, monkeypatch, folder):
@@ -241,6 +263,68 @@ def test_missing_file_exits_1(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 1
     assert "loop_v_1_0" in capsys.readouterr().err
+
+
+# chopper states
+
+def test_schematic_runs_cha_only(tmp_path, monkeypatch, capsys):
+    monkeypatch.undo()
+    assert post.STATES == ("1",)
+    write_design(tmp_path, chb={"code16": single_pole(1e4, 1e3)})
+    for path in tmp_path.glob("*_0_*"):
+        path.unlink()
+    result = printed(capsys, monkeypatch, tmp_path)
+    assert result["chopper_cha"] == 1 and result["chopper_chb"] == 0
+    assert result["op_off"] == 0
+    assert "ugbw_mhz_code16_chb" not in result
+    (tmp_path / "loop_v_1_16").unlink()
+    with pytest.raises(post.PostError, match="loop_v_1_16"):
+        post.figures(tmp_path)
+
+
+# operating points
+
+@pytest.mark.parametrize("setup", ["a", "b"])
+@pytest.mark.parametrize("change, passes", [
+    ({"cm": 0.999}, True), ({"cm": 1.001}, False), ({"cm": 0.801}, True), ({"cm": 0.799}, False),
+    ({"pair_a": 204e-6 * 0.999}, True), ({"pair_a": 204e-6 * 1.001}, False),
+    ({"pair_b": 136e-6 * 1.001}, True), ({"pair_b": 136e-6 * 0.999}, False)])
+def test_operating_point_bounds(tmp_path, setup, change, passes):
+    write_design(tmp_path)
+    point = dict(POINT) | {f"{setup}_{key}": value for key, value in change.items()}
+    write_point(tmp_path / "op_0_31", point)
+    problems = []
+    result = post.figures(tmp_path, problems=problems)
+    assert result["op_off"] == (0.0 if passes else 1.0)
+    assert len(problems) == (0 if passes else 1)
+    if not passes:
+        assert problems[0].startswith(f"{post.SETUPS[setup]}, code31 chb: the operating point is off")
+
+
+def test_latched_point_fails(tmp_path, monkeypatch, capsys):
+    # pair cut off on one side, the other taking the whole tail, outputs at the rails' mean
+    write_design(tmp_path)
+    point = dict(POINT) | {"b_cm": 1.75, "b_pair_a": 1e-12, "b_pair_b": 340e-6}
+    write_point(tmp_path / "op_1_32", point)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 0
+    captured = capsys.readouterr()
+    assert "op_off = 1.0000" in captured.out.splitlines()
+    assert re.search(r"integrator, open cha.*common mode.*b_pair_a", captured.err)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_pair", "garbled"])
+def test_damaged_operating_point_fails(tmp_path, damage):
+    write_design(tmp_path)
+    path = tmp_path / "op_1_16"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "no_pair":
+        write_point(path, {key: value for key, value in POINT.items() if key != "a_pair_b"})
+    else:
+        path.write_text(path.read_text().replace("0.89", "0.8.9"))
+    with pytest.raises(post.PostError, match="op_1_16|a_pair_b"):
+        post.figures(tmp_path)
 
 
 # macromodel through the probe

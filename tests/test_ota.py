@@ -258,3 +258,6 @@ def test_bench_values_follow_the_design_files():
     assert values["r_dac"] == pytest.approx(design["dac"]["r_d_per_r_ref"] * r_ref, rel=1e-9)
     assert design["dac"]["r_d_per_r_ref"] == 1.13
     assert values["c_load"] * 1e12 == pytest.approx(sum(design["load"].values()), rel=1e-9)
+    pair_ua = design["ota"]["drawn"]["devices"]["pair"]["current_ua"]
+    assert pair_ua != seed["devices"]["pair"]["current_ua"]
+    assert values["i_pair"] * 1e6 == pytest.approx(pair_ua, rel=1e-9)

@@ -1,0 +1,63 @@
+ct_integrator noise testbench: input-referred noise at 10 kHz, code 16, RZ high, chopper static
+* The bench DAC closes the loop through SUMP and SUMN and sets the operating point.
+* One run makes two noise analyses at 10 kHz: R_D noiseless for the row, then with its
+* noise on for the figure that the datasheet gives beside it. The output noise is referred
+* to the input by the closed-loop gain from the input source at 10 kHz, and
+* benches/noise_post.py groups the devices' contributions.
+
+* supplies, references and static controls
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+Vcmo vcmo 0 {vcmo}
+Vcm vcm 0 {vin_cm}
+Vcha cha 0 {vdd}
+Vchb chb 0 0
+Vrz rz 0 {vdd}
+Vrzb rzb 0 0
+Vsel sel16 0 {vdd}
+
+* the pair's design current, read back beside the simulated one
+Vpair pair_design 0 {i_pair}
+
+* differential input about vin_cm from one source
+Vin vd 0 dc 0 ac 1
+Einp vinp vcm vd 0 0.5
+Einn vinn vcm vd 0 -0.5
+
+Xdut vinp vinn sump sumn voutp voutn
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rz rzb cha chb vcmo ibias vdd 0 ct_integrator
+Xdac sump sumn voutp voutn vcm bench_dac
+Cp voutp 0 {c_load}
+Cn voutn 0 {c_load}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let out_cm = (v(voutp) + v(voutn)) / 2
+let out_diff = v(voutp) - v(voutn)
+let pair_a = @m.xdut.xota.xmpa.msky130_fd_pr__pfet_01v8[id]
+let pair_b = @m.xdut.xota.xmpb.msky130_fd_pr__pfet_01v8[id]
+let r_dac = v(xdac.dp, sump) / @r.xdac.rdp[i]
+wrdata oppoint out_cm out_diff v(vcmo) pair_a pair_b v(pair_design) r_dac
+destroy all
+
+ac lin 1 10k 10k
+let gain = mag(v(voutp) - v(voutn))
+wrdata gain gain
+destroy all
+
+noise v(voutp, voutn) vin lin 1 10k 10k 1
+wrdata noise_row all
+destroy all
+
+alterparam dac_noisy=1
+reset
+noise v(voutp, voutn) vin lin 1 10k 10k 1
+wrdata noise_dac all
+.endc
+
+.end

@@ -1,0 +1,80 @@
+# ct_integrator
+
+The top cell (templates/ct_integrator.spice.j2) wires the four drawn cells into the chopped integrator. gain_network takes the inputs and the select lines and drives XP and XN through SW1, int_cap joins XP to VOUTN and XN to VOUTP, chopper_in passes XP and XN to the OTA's gates, and ota_core drives the outputs with its CMFB loop closed inside the cell (CMFB_OUT to CMFB_IN). Its layout is not drawn yet, so signoff holds the schematic to the rows of the top cell.
+
+| port | use |
+|---|---|
+| VINP, VINN | signal input, common mode 0.40 V |
+| SUMP, SUMN | network side of SW1, where the modulator's DAC resistors join |
+| VOUTP, VOUTN | integrator outputs |
+| SEL[0] to SEL[31] | one-hot gain code |
+| RZ | closes SW1 (integrate phase) |
+| RZB | complement of RZ, not used by any device of this netlist yet |
+| CHA, CHB | chopper phases |
+| VCMO | output common-mode reference |
+| IBIAS | 10 uA bias current in |
+| VDD, VSS | 1.8 V and ground |
+
+## Bench DAC
+
+Every closed-loop bench includes build/netlist/bench_dac.spice, which `make netlists` writes from templates/bench_dac.spice.j2 and the design files. It stands for the modulator's resistor DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage driven from the outputs. The P side's voltage follows VOUTN and the N side's VOUTP, which is negative feedback around the inverting integrator, and its common mode sits at the bench's reference (0.40 V), so no common-mode current flows. With a DAC gain of 1 (dac.bench_gain) the closed loop reads about 1.2 from input to output at code 16 up to about 1.7 MHz. R_REF is the seed's, never typed into a bench, and R_D carries the tc1, tc2 and tnom of the kit's xhigh_po body model, because the modulator builds its DAC from the same resistor. The loop-gain bench's set-up B takes the same resistor to a fixed reference (bench_dac_load).
+
+The network's R_REF also holds the tap switch and SW1, whose resistance rises at ss 125 C, so R_D/R_REF is not 1.13 at every corner:
+
+| corner | R_D (ohm) | R_REF of the extracted network (ohm) | R_D/R_REF |
+|---|---|---|---|
+| tt | 4348.9 | 3854 | 1.128 |
+| ss 125 C | 3408.9 | 3300 | 1.033 |
+| ff -40 C | 5122.0 | 4225 | 1.212 |
+| fs | 4348.9 | 3877 | 1.122 |
+| sf | 4348.9 | 3835 | 1.134 |
+
+R_D is read by the noise bench of the sign-off run of the tree of this commit (2026-12-23), R_REF comes from doc/studies/resistor_model.md (commit d953394), and the ratio stands in signoff/pending (hubris:check:dac_tracking). tests/test_bench_dac.py holds R_D against the kit's terms at -40, 27 and 125 C within 1e-4, and its noise at 125 C against 4kT/R.
+
+## Noise bench
+
+benches/noise.sp runs the top cell at code 16 with RZ high, the chopper held in its CHA state and the bench DAC closing the loop. One ngspice run makes the operating point, an .ac at 10 kHz for the closed-loop gain from the differential input to the outputs, and two .noise analyses at 10 kHz, the first with R_D noiseless for the row and the second with its noise on. benches/noise_post.py refers each output density to the input by that gain, checks that the devices' densities add up to ngspice's total within 0.1%, and groups them:
+
+| figure | devices |
+|---|---|
+| vn_network_nv | every resistor of gain_network |
+| vn_switches_nv | the tap switches and SW1 |
+| vn_chopper_in_nv | the input chopper |
+| vn_pair_nv | the input pair |
+| vn_sinks_nv | the folding sinks |
+| vn_degeneration_nv | the sinks' degeneration resistors |
+| vn_cascodes_nv | the NMOS and PMOS cascodes |
+| vn_chopper_out_nv | the output chopper |
+| vn_top_nv | the top sources, fixed and steered |
+| vn_cmfb_bias_nv | the CMFB, the tail source and the bias lines |
+| vn_dac_nv | R_D, from the second analysis |
+
+vn_10k_nv is the row's figure and dac_vn_10k_nv the same with R_D's noise, which the datasheet gives beside the row. A device that falls in no group, or in two, fails the run.
+
+Figures of the sign-off run of the tree of this commit (2026-12-23), in nV/rtHz at the input, on the schematic network:
+
+| corner | vn_10k | with R_D | network | switches | chopper_in | pair | sinks | degeneration | cascodes | top |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36.28 | 37.59 | 18.15 | 4.01 | 2.61 | 25.57 | 14.53 | 6.40 | 1.20 | 7.51 |
+| ss 125 C | 44.29 | 45.55 | 19.22 | 5.76 | 3.73 | 30.61 | 20.84 | 9.06 | 3.46 | 8.90 |
+| ff -40 C | 30.45 | 31.72 | 16.81 | 2.86 | 1.86 | 21.59 | 10.35 | 4.54 | 0.83 | 6.21 |
+| fs | 36.57 | 37.88 | 18.21 | 4.18 | 2.70 | 25.70 | 14.76 | 6.50 | 1.23 | 7.66 |
+| sf | 36.02 | 37.33 | 18.10 | 3.86 | 2.52 | 25.46 | 14.32 | 6.31 | 1.17 | 7.34 |
+
+The row (at most 35 nV/rtHz) is met at ff -40 C only. The output chopper and the CMFB and bias give less than 0.1 nV at every corner. The CMFB, tail and bias noise is common mode, and the symmetric schematic cancels it.
+
+The schematic network lacks the 70.8 ohm of R_A wiring that the solver counts, so its code-16 gain is 8% above the design value, and its noise gain is 3.67 where 3.77 is expected with the wiring. The figures above are therefore somewhat optimistic against the extracted top.
+
+## Cross-checks
+
+The noise figure is checked twice at tt. Around an ideal amplifier with a 1 kohm resistor in series with its input, the same network, int_cap and bench DAC read 3.669 times that resistor's noise at the input, against 3.672 from the network's own conductances at code 16 (tests/test_bench_dac.py). The plan's 3.88 assumes a code-16 gain of exactly 1, and that test stays as a listed miss. A run that holds the operating point by a 1 Gohm noiseless servo from each output to its summing node, with R_D kept from each summing node to a fixed 0.40 V, reads 36.280 nV/rtHz against the bench's 36.280, through a closed-loop gain of 145 against 1.22 (tests/test_noise_bench.py). The bench's closed-loop gain of 1.2207 agrees with 1.2157 from the unit counts (0.4%, the 25 C of the hand value against the run's 27 C).
+
+## Operating point and feedback sign
+
+A folded cascode can settle with its pair cut off and its outputs at a rail, and a loop or noise figure read there looks like a weak circuit. The noise bench and the loop-gain bench print the output common mode and each pair device's current at every operating point, and op_off = 1 when a common mode is more than 0.1 V from VCMO or a pair current more than 20% from its design value (170 uA). The rows extra_noise_oppoint and extra_loopgain_oppoint fail on it. No bench sets a nodeset. With the inputs and the DAC at the supply, the noise bench's pair is cut off and it reads op_off = 1 (tests/test_noise_bench.py). A transient from VDD, IBIAS, VCMO and the controls ramping up over 20 us brings the closed loop to 0.873 V of output common mode and 161.4 uA in each pair device at tt, and with IBIAS held at 0 the check fails (tests/test_feedback_sign.py).
+
+The block is symmetric, so .op converges with either sign of the DAC's feedback. tests/test_feedback_sign.py releases the outputs from a 40 mV differential start and requires the difference to fall below 1 mV within a 3 us record of at most 1200 points. At tt it ends at -4.8 nV after 610 points. tests/faults/dac_sign_flipped.patch swaps the DAC's controlling nodes in a copy of the tree, where the same release ends at +1.611 V, with the outputs at the rails.
+
+## Chopper states
+
+On the symmetric schematic both chopper states read the same, so the schematic benches run CHA high only, and the loop-gain bench prints chopper_cha = 1 and chopper_chb = 0. The extracted top will run both.
