@@ -45,7 +45,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the noise budget did not close at ss 125 C
      - serious
      - budget rebuilt from kit figures
-     - benches/noise.sp measures the top cell at every corner with its per-group breakdown (doc/ct_integrator.md). The sign-off run of the tree of this commit (2026-12-23) reads 44.3 nV/rtHz at ss 125 C and 36.3 at tt on the schematic network, which stand in ct_integrator:spec:noise_10k/schematic.
+     - benches/noise.sp measures the top cell at every corner with its per-group breakdown (doc/ct_integrator.md). The sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23) reads 44.3 nV/rtHz at ss 125 C and 36.3 at tt on the schematic network, which stand in ct_integrator:spec:noise_10k/schematic.
    * - 8
      - bandwidth and supply current did not close together
      - serious
@@ -90,7 +90,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the bench DAC had no conductance
      - serious
      - every bench that closes or probes the loop carries R_D = 1.13 R_REF
-     - build/netlist/bench_dac.spice (templates/bench_dac.spice.j2) gives every closed-loop bench and set-up B a noiseless R_D = 1.13 R_REF from the design files. tests/test_bench_dac.py runs the network, int_cap and bench DAC around an ideal amplifier: 3.669 times its input source at code 16, against 3.672 from the network's conductances. The plan's 3.88 within 2% stays a listed miss (hubris:check:noise_gain_3p88), because the schematic network's code-16 gain is 8% above 1.
+     - build/netlist/bench_dac.spice (templates/bench_dac.spice.j2) gives every closed-loop bench and set-up B a noiseless R_D = 1.13 R_REF from the design files. tests/test_bench_dac.py runs the network, int_cap and bench DAC around an ideal amplifier: 3.669 times its input source at code 16, against 3.672 from the network's conductances. The plan's 3.88 within 2% stays a listed miss (ct_integrator:spec:noise_10k/schematic), because the schematic network's code-16 gain is 8% above 1.
    * - 17
      - capacitors over the resistor array clash with its routes
      - serious
@@ -120,7 +120,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the drawn OTA misses the noise row by a fifth, and the plain folded cascode has no candidate that closes
      - serious
      - the optimiser searches the widened space on the real benches, and the row keeps its best figure with three recorded attempts
-     - The noise bench reads every corner with its groups, the sign-off run of the tree of this commit (2026-12-23): 44.3 nV/rtHz at ss 125 C, of which the pair gives 30.6, the sinks 20.8, the network 19.2, the degeneration 9.1 and the top sources 8.9. The optimiser is hubris:part:optimiser, and the attempts are step 3 (doc/studies/attempts.md).
+     - The noise bench reads every corner with its groups, the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23): 44.3 nV/rtHz at ss 125 C, of which the pair gives 30.6, the sinks 20.8, the network 19.2, the degeneration 9.1 and the top sources 8.9. The optimiser is hubris:part:optimiser, and the attempts are step 3 (doc/studies/attempts.md).
    * - 23
      - the CMFB's reference devices leave saturation, and headroom was checked only on the seed's model
      - serious
@@ -195,12 +195,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the solver and the benches place SW1 differently, and the network's capacitance hides in the tap lines
      - serious
      - the solver models SW1 where the block has it, and the code-16 gain into the DAC is held within 5%
-     - Not built yet. The noise-gain check of tests/test_bench_dac.py shows the schematic network's code-16 gain 8% above 1, because it lacks the solver's R_A wiring (hubris:check:noise_gain_3p88).
+     - Not built yet. The noise-gain check of tests/test_bench_dac.py shows the schematic network's code-16 gain 8% above 1, because it lacks the solver's R_A wiring (ct_integrator:spec:noise_10k/schematic).
    * - 38
      - a DAC resistor that does not follow the network over temperature flatters ss 125 C
      - serious
      - one bench-DAC include gives R_D the network's temperature behaviour
-     - build/netlist/bench_dac.spice gives R_D the tc1, tc2 and tnom of the kit's xhigh_po body, and tests/test_bench_dac.py holds it at -40, 27 and 125 C within 1e-4. The loop-gain and noise rows were rerun on it: 19.6 MHz at code 31 and 44.3 nV/rtHz at ss 125 C. R_D/R_REF reads 1.033 at ss 125 C and 1.212 at ff -40 C, not 1.13, because R_REF holds the switches (hubris:check:dac_tracking).
+     - build/netlist/bench_dac.spice gives R_D the tc1, tc2 and tnom of the kit's xhigh_po body, and tests/test_bench_dac.py holds it at -40, 27 and 125 C within 1e-4. The loop-gain and noise rows were rerun on it: 19.6 MHz at code 31 and 44.3 nV/rtHz at ss 125 C. R_D/R_REF reads 1.033 at ss 125 C and 1.212 at ff -40 C, not 1.13, because R_REF holds the switches (ct_integrator:spec:noise_10k/schematic and ugbw/schematic).
 
 Second review of the plan
 -------------------------

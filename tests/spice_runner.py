@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 from string import Template
 
@@ -12,6 +13,7 @@ import pytest
 from hubris import models
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -47,3 +49,12 @@ def run_ngspice(deck, tmp_path, **values):
         if match:
             figures[match[1]] = float(match[2])
     return figures, run.stdout + run.stderr
+
+
+def render_netlists(out, source=ROOT):
+    """Every netlist and bench include that hubris.netlist writes, rendered from the tree at source."""
+    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(out)],
+                          cwd=source, capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        pytest.fail(f"hubris.netlist in {source} exited with {done.returncode}:\n{done.stderr}")
+    return Path(out)

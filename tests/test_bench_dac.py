@@ -2,8 +2,6 @@
 
 import math
 import re
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -77,16 +75,6 @@ def timed_run(deck, tmp_path, **values):
     start = time.monotonic()
     figures, log = run_ngspice(deck, tmp_path, **values)
     return figures, log, time.monotonic() - start
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"hubris.netlist exited with {done.returncode}:\n{done.stderr}")
-    return folder
 
 
 @pytest.fixture(scope="module")

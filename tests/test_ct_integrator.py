@@ -1,8 +1,6 @@
 """Top cell ct_integrator: its ports against the sign-off configuration and the wiring of its four cells."""
 
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -11,16 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "ct_integrator.toml"
 CODES = 32
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"hubris.netlist exited with {done.returncode}:\n{done.stderr}")
-    return folder
 
 
 def cards(text):

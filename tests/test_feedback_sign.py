@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 import pytest
-from spice_runner import run_ngspice
+from spice_runner import render_netlists, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "dac_sign_flipped.patch"
@@ -48,18 +48,6 @@ def settled(figures):
 
 # netlists
 
-def render(source, out):
-    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(out)],
-                          cwd=source, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"hubris.netlist in {source} exited with {done.returncode}:\n{done.stderr}")
-    return out
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    return render(ROOT, tmp_path_factory.mktemp("netlist"))
-
 
 def release(folder, tmp_path):
     start = time.monotonic()
@@ -84,14 +72,14 @@ def test_flipped_sign_is_caught(tmp_path):
     copy = tmp_path / "tree"
     for name in SOURCES:
         shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    clean = render(copy, tmp_path / "clean")
+    clean = render_netlists(tmp_path / "clean", source=copy)
 
     applied = subprocess.run([patch, "-p1", "--batch", "--forward", "--fuzz=0",
                               "--no-backup-if-mismatch", "-i", str(FAULT)],
                              cwd=copy, capture_output=True, text=True, timeout=60)
     if applied.returncode != 0:
         pytest.fail(f"{FAULT.name} no longer applies:\n{applied.stdout}{applied.stderr}")
-    flipped = render(copy, tmp_path / "flipped")
+    flipped = render_netlists(tmp_path / "flipped", source=copy)
 
     # the copy's package must be the one that rendered
     clean_dac = (clean / "bench_dac.spice").read_text()

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 import yaml
+from spice_runner import render_netlists
 from test_network_bench import hand_currents
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,11 +44,7 @@ def prepare(folder):
         pytest.fail("PDK_ROOT is not set")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    netlist = folder / "netlist"
-    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(netlist)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"hubris.netlist exited with {done.returncode}:\n{done.stderr}")
+    netlist = render_netlists(folder / "netlist")
     header = ["* tt on the schematic", f".lib {pdk_root}/{MODELS} tt", ".temp 27", ".param vdd=1.8",
               f".include {netlist / 'bench_values.spice'}", f".include {netlist / 'bench_dac.spice'}"]
     (folder / "header.spice").write_text("\n".join(header) + "\n")
@@ -79,20 +76,21 @@ def prepared(tmp_path_factory):
     return prepare(tmp_path_factory.mktemp("noise_bench"))
 
 
+def finished(folder, deck, what):
+    code, figures, log, seconds = run(folder, deck)
+    if code != 0:
+        pytest.fail(f"the {what} exited with {code} after {seconds:.0f} s:\n{log[-3000:]}")
+    return figures
+
+
 @pytest.fixture(scope="module")
 def bench(prepared):
-    code, figures, log, seconds = run(prepared / "bench", BENCH)
-    if code != 0:
-        pytest.fail(f"the noise bench exited with {code} after {seconds:.0f} s:\n{log[-3000:]}")
-    return figures
+    return finished(prepared / "bench", BENCH, "noise bench")
 
 
 @pytest.fixture(scope="module")
 def servo(prepared):
-    code, figures, log, seconds = run(prepared / "servo", SERVO)
-    if code != 0:
-        pytest.fail(f"the servo run exited with {code} after {seconds:.0f} s:\n{log[-3000:]}")
-    return figures
+    return finished(prepared / "servo", SERVO, "servo run")
 
 
 def test_servo_run_agrees_with_the_bench(bench, servo):

@@ -1,8 +1,6 @@
 """Drawn cells ota_core, chopper_in and int_cap: start-up, rendered netlists and design values."""
 
 import re
-import subprocess
-import sys
 import time
 import tomllib
 from pathlib import Path
@@ -39,16 +37,6 @@ def hand_c_int_pf():
     seed = yaml.safe_load(SEED.read_text())
     design = yaml.safe_load(DESIGN.read_text())
     return 0.5 / design["sample_hz"] / seed["network"]["r_ref_ohm"] * 1e12
-
-
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    done = subprocess.run([sys.executable, "-m", "hubris.netlist", "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    if done.returncode != 0:
-        pytest.fail(f"hubris.netlist exited with {done.returncode}:\n{done.stderr}")
-    return folder
 
 
 # start-up

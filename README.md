@@ -27,6 +27,22 @@ Every simulation of the project reads a corrected copy of the kit's res_xhigh_po
 
 `make models` writes the corrected resistor model, on which every target that simulates depends. `make gmid` builds the tables and `make seed` reruns the seed from them. `make contacts` measures the cells' contact resistance into design/cell_contacts.yaml, `make design` reruns the solver into design/gain_network.yaml, and `make study` writes doc/studies/gain_law.md. Each of these writes a committed file that names its generator. After a sign-off run, `.venv/bin/python -m hubris.report --name "RUN"` tabulates the network's figures per corner into doc/gain_network.md. CI runs `.ci/run`, which calls `make test` and then the sign-off, and prints signoff/pending.
 
+## CI time
+
+CI must fit 60 minutes on 8 cores. The times below were measured in the CI run of commit 8b67c31 on a clean clone on this machine (8 cores, 2026-12-23), whose pytest shared the machine with a second pytest run. signoff runs drc, lvs, pex and the spec rows side by side, and then the faults.
+
+| item | runs | measured |
+|---|---|---|
+| install, gm/ID tables, netlists, layout, extraction | 1 | 80 s |
+| pytest | 427 tests, 1 listed miss | 332 s |
+| drc, lvs and pex of gain_network | 1 each | 40, 13 and 20 s, beside the spec rows |
+| spec: loopgain (4 states a corner, CHA high, extracted network) | 5 corners | longest 315 s |
+| spec: noise (ct_integrator schematic) | 5 corners | longest 57 s |
+| spec: network rows | 5 corners, 40 samples at tt | longest 89 s |
+| spec rows in all | | 552 s |
+| faults tail_tenth (loopgain) and tail_tenth_oppoint (noise) | 5 corners each | 325 s |
+| whole CI | | 1291 s (21.5 min) |
+
 ## Sign-off
 
 The project needs the machine's `signoff` command, which is the sign-off of this block: `signoff run signoff/ct_integrator.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason, and that list is the one record of what is not met or not built yet.

@@ -29,7 +29,7 @@ The network's R_REF also holds the tap switch and SW1, whose resistance rises at
 | fs | 4348.9 | 3877 | 1.122 |
 | sf | 4348.9 | 3835 | 1.134 |
 
-R_D is read by the noise bench of the sign-off run of the tree of this commit (2026-12-23), R_REF comes from doc/studies/resistor_model.md (commit d953394), and the ratio stands in signoff/pending (hubris:check:dac_tracking). tests/test_bench_dac.py holds R_D against the kit's terms at -40, 27 and 125 C within 1e-4, and its noise at 125 C against 4kT/R.
+R_D is read by the noise bench of the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23), R_REF comes from doc/studies/resistor_model.md (commit d953394), and the ratio stands in signoff/pending (ct_integrator:spec:noise_10k/schematic and ugbw/schematic). tests/test_bench_dac.py holds R_D against the kit's terms at -40, 27 and 125 C within 1e-4, and its noise at 125 C against 4kT/R.
 
 ## Noise bench
 
@@ -51,7 +51,7 @@ benches/noise.sp runs the top cell at code 16 with RZ high, the chopper held in 
 
 vn_10k_nv is the row's figure and dac_vn_10k_nv the same with R_D's noise, which the datasheet gives beside the row. A device that falls in no group, or in two, fails the run.
 
-Figures of the sign-off run of the tree of this commit (2026-12-23), in nV/rtHz at the input, on the schematic network:
+Figures of the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23), in nV/rtHz at the input, on the schematic network:
 
 | corner | vn_10k | with R_D | network | switches | chopper_in | pair | sinks | degeneration | cascodes | top |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The schematic network lacks the 70.8 ohm of R_A wiring that the solver counts, s
 
 ## Cross-checks
 
-The noise figure is checked twice at tt. Around an ideal amplifier with a 1 kohm resistor in series with its input, the same network, int_cap and bench DAC read 3.669 times that resistor's noise at the input, against 3.672 from the network's own conductances at code 16 (tests/test_bench_dac.py). The plan's 3.88 assumes a code-16 gain of exactly 1, and that test stays as a listed miss. A run that holds the operating point by a 1 Gohm noiseless servo from each output to its summing node, with R_D kept from each summing node to a fixed 0.40 V, reads 36.280 nV/rtHz against the bench's 36.280, through a closed-loop gain of 145 against 1.22 (tests/test_noise_bench.py). The bench's closed-loop gain of 1.2207 agrees with 1.2157 from the unit counts (0.4%, the 25 C of the hand value against the run's 27 C).
+The noise figure is checked twice at tt, by tests that the pytest of the same CI run ran. Around an ideal amplifier with a 1 kohm resistor in series with its input, the same network, int_cap and bench DAC read 3.669 times that resistor's noise at the input, against 3.672 from the network's own conductances at code 16 (tests/test_bench_dac.py). The plan's 3.88 assumes a code-16 gain of exactly 1, and that test stays as a listed miss. A run that holds the operating point by a 1 Gohm noiseless servo from each output to its summing node, with R_D kept from each summing node to a fixed 0.40 V, reads 36.280 nV/rtHz against the bench's 36.280, through a closed-loop gain of 145 against 1.22 (tests/test_noise_bench.py). The bench's closed-loop gain of 1.2207 agrees with 1.2157 from the unit counts (0.4%, the 25 C of the hand value against the run's 27 C).
 
 ## Operating point and feedback sign
 

@@ -48,24 +48,24 @@ The load diodes and steered devices run at 1.5 uA/um, where their Vsg is about 1
 
 ## Loop gain
 
-benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz and the CMFB loop. Set-up B is the integrator with the extracted gain network, int_cap and the DAC's conductance, at codes 0, 16 and 31 with RZ high and once with RZ low. Each set-up runs in both chopper states. The bench leaves out the top-level wiring between the cells.
+benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz and the CMFB loop. Set-up B is the integrator with the extracted gain network, int_cap and the bench DAC's conductance (bench_dac_load), at codes 0, 16 and 31 with RZ high and once with RZ low. On the schematic the bench runs CHA high only, because both chopper states read the same there. The bench leaves out the top-level wiring between the cells, and it prints the output common mode and the pair's current at every operating point (op_off, doc/ct_integrator.md).
 
-The schematic's figures from the sign-off run of commit d953394 on 2026-12-23 (`signoff run signoff/ct_integrator.toml`), on the corrected xhigh_po model, are below. The integrator loop's crossing and margin are the lowest over its four states and both chopper states, and the chopper states gave the same figures. doc/studies/resistor_model.md sets them beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
+The schematic's figures from the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23), on the corrected xhigh_po model with R_D following the body's tc1 and tc2, are below. The integrator loop's crossing and margin are the lowest over its four states. With R_D fixed at its 25 C value, the run of commit d953394 read 20.8 MHz at ss_hot and 43.8 MHz at ff_cold, with the other figures within 0.1, and doc/studies/resistor_model.md sets those beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
 
 | corner | DC gain (dB) | crossing (MHz) | phase margin (deg) | CMFB crossing (MHz) | CMFB phase margin (deg) |
 |---|---|---|---|---|---|
 | tt | 85.9 | 33.6 | 64.7 | 3.43 | 87.9 |
-| ss_hot | 77.6 | 20.8 | 57.3 | 2.69 | 81.5 |
-| ff_cold | 87.3 | 43.8 | 66.2 | 3.06 | 97.1 |
-| fs | 85.2 | 32.7 | 64.9 | 3.67 | 83.6 |
+| ss_hot | 77.6 | 19.6 | 57.3 | 2.69 | 81.5 |
+| ff_cold | 87.3 | 44.1 | 66.2 | 3.06 | 97.0 |
+| fs | 85.2 | 32.7 | 64.9 | 3.66 | 83.6 |
 | sf | 86.4 | 34.4 | 64.7 | 1.66 | 103.0 |
 
 The drawn OTA misses the crossing (25 MHz) and the margin (60 degrees) at ss_hot. At ss 125 C the states read as follows.
 
 | state | crossing (MHz) | phase margin (deg) |
 |---|---|---|
-| code 0, RZ high | 32.0 | 98.6 |
-| code 16, RZ high | 28.1 | 107.4 |
-| code 31, RZ high | 20.8 | 129.0 |
+| code 0, RZ high | 31.3 | 101.1 |
+| code 16, RZ high | 27.3 | 110.0 |
+| code 31, RZ high | 19.6 | 132.3 |
 | RZ low | 47.2 | 57.3 |
 | unity feedback (set-up A) | 50.1 | 55.7 |

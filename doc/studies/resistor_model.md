@@ -48,7 +48,7 @@ Over the 40 mismatch samples at tt the largest DNL is 0.145 LSB with the stock m
 
 ## The loop gain
 
-benches/loopgain.sp with the drawn ota_core, chopper_in and int_cap schematics and the extracted gain_network, from the same two runs. The crossing is the lowest over codes 0, 16 and 31 with RZ high and code 16 with RZ low, and it is code 31 at every corner. The margin is the lowest of the same states, and it is RZ low at every corner. Both chopper states gave the same figures to four digits at every corner in both runs.
+benches/loopgain.sp with the drawn ota_core, chopper_in and int_cap schematics and the extracted gain_network, from the same two runs. The crossing is the lowest over codes 0, 16 and 31 with RZ high and code 16 with RZ low, and it is code 31 at every corner. The margin is the lowest of the same states, and it is RZ low at every corner. Both chopper states gave the same figures to four digits at every corner in both runs. In both runs the bench DAC's R_D was fixed at its design value. Since commit 8b67c31 it follows the body's tc1 and tc2, and the crossing at code 31 reads 19.61 MHz at ss 125 C and 44.13 MHz at ff -40 C (doc/ota_core.md).
 
 | corner | DC gain stock (dB) | DC gain corrected (dB) | crossing stock (MHz) | crossing corrected (MHz) | margin stock (deg) | margin corrected (deg) |
 |---|---|---|---|---|---|---|
