@@ -176,8 +176,9 @@ def check_points(folder, flag):
                 figures, off = oppoint.judge(point, f"{words}, {name} {CHOPPER[flag]}",
                                              cm=f"{setup}_cm",
                                              pairs=(f"{setup}_pair_a", f"{setup}_pair_b"))
-                found.update({f"op_{key if key.startswith(setup) else f'{setup}_{key}'}"
-                              f"_{name}_{CHOPPER[flag]}": value for key, value in figures.items()})
+                for key, value in figures.items():
+                    key = key.removeprefix(f"{setup}_")
+                    found[f"op_{setup}_{key}_{name}_{CHOPPER[flag]}"] = value
                 problems += off
         except oppoint.OpError as error:
             raise PostError(str(error)) from None

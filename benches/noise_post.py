@@ -126,7 +126,7 @@ def figures(folder):
         if stem == "noise_row":
             if powers.get("dac", 0.0) > 0:
                 raise PostError("noise_row: R_D is noisy in the row's run")
-            for name in dict.fromkeys(figure for figure, _, _ in GROUPS):
+            for name in dict.fromkeys(label for label, _, _ in GROUPS):
                 if name in powers and name != "dac":
                     result[f"vn_{name}_nv"] = math.sqrt(powers[name]) / closed * 1e9
         elif powers.get("dac", 0.0) <= 0:

@@ -90,7 +90,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the bench DAC had no conductance
      - serious
      - every bench that closes or probes the loop carries R_D = 1.13 R_REF
-     - build/netlist/bench_dac.spice (templates/bench_dac.spice.j2) gives every closed-loop bench and set-up B a noiseless R_D = 1.13 R_REF from the design files. tests/test_bench_dac.py runs the network, int_cap and bench DAC around an ideal amplifier: 3.669 times its input source at code 16, against 3.672 from the network's conductances. The plan's 3.88 within 2% stays a listed miss (ct_integrator:spec:noise_10k/schematic), because the schematic network's code-16 gain is 8% above 1.
+     - build/netlist/bench_dac.spice (benches/bench_dac.spice.j2) gives every closed-loop bench and set-up B a noiseless R_D = 1.13 R_REF from the design files. tests/test_bench_dac.py runs the network, int_cap and bench DAC around an ideal amplifier: 3.669 times its input source at code 16, against 3.672 from the network's conductances. The plan's 3.88 within 2% stays a listed miss (ct_integrator:spec:noise_10k/schematic), because the schematic network's code-16 gain is 8% above 1.
    * - 17
      - capacitors over the resistor array clash with its routes
      - serious

@@ -11,8 +11,8 @@ from hubris import models, network, ota
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def _template(name):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+def _template(name, folder="templates"):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / folder),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template(name)
 
@@ -51,13 +51,11 @@ def render_ct_integrator():
 
 def render_bench_dac(design_path=ota.DESIGN_PATH):
     gain = ota.dac_gain(design_path)
-    try:
-        kit = models.read_kit()
-    except models.ModelError as error:
-        raise ota.DrawnError(f"bench DAC: {error}") from None
+    kit = models.read_kit()
     body = kit.models["resbody"]
-    return _template("bench_dac.spice.j2").render(
-        gain=f"{gain:.6g}", kit_source=f"{kit.resistors.name} under $PDK_ROOT", **{term: body[term] for term in models.TEMPERATURE_TERMS})
+    return _template("bench_dac.spice.j2", "benches").render(
+        gain=f"{gain:.6g}", kit_source=f"{kit.resistors.name} under $PDK_ROOT",
+        **{term: body[term] for term in models.TEMPERATURE_TERMS})
 
 
 def render_bench_values(seed_path=ota.SEED_PATH, design_path=ota.DESIGN_PATH):
@@ -80,7 +78,7 @@ def main(argv=None):
     try:
         for cell, render in renderers.items():
             texts[cell] = render()
-    except (network.NetworkError, ota.DrawnError, jinja2.TemplateError) as error:
+    except (network.NetworkError, ota.DrawnError, models.ModelError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

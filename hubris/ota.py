@@ -114,18 +114,23 @@ def _replica(device, current_ua):
     return mos(device["model"], current_ua / density, device["l_um"])
 
 
-def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
-    seed = _load(seed_path)
-    design = _load(design_path)
-    s, d = str(seed_path), str(design_path)
+def _drawn(seed, design, s, d):
+    """ota_core's devices: the seed's with the drawn changes."""
     dev = {name: _seed_device(seed, name, s)
            for name in ("pair", "tail", "sink", "ncascode", "pcascode", "top", "cmfb_pair",
                         "cmfb_tail", "chopper_out")}
     changes = _get(design, "ota.drawn.devices", d)
     if not isinstance(changes, dict):
         raise DrawnError(f"{d}: ota.drawn.devices must be a mapping")
-    dev = changed(dev, {name: change for name, change in changes.items()
-                        if name != "chopper_in"}, d)
+    return changed(dev, {name: change for name, change in changes.items()
+                         if name != "chopper_in"}, d)
+
+
+def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
+    seed = _load(seed_path)
+    design = _load(design_path)
+    s, d = str(seed_path), str(design_path)
+    dev = _drawn(seed, design, s, d)
     degeneration = _get(seed, "devices.sink.degeneration", s)
     supply_v = _positive(design, "supply_v", d)
     branch_ua = _positive(design, "ota.drawn.branch_ua", d)
@@ -242,8 +247,7 @@ def bench_values(seed_path=SEED_PATH, design_path=DESIGN_PATH):
     load_pf = sum(_positive(design, f"load.{key}", d)
                   for key in ("next_stage_pf", "plate_pf", "wiring_pf"))
     r_ref = _positive(seed, "network.r_ref_ohm", s)
-    pair = changed({"pair": _seed_device(seed, "pair", s)},
-                   {"pair": _get(design, "ota.drawn.devices", d).get("pair", {})}, d)["pair"]
+    pair = _drawn(seed, design, s, d)["pair"]
     return {"r_ref": r_ref,
             "r_dac": r_ref * _positive(design, "dac.r_d_per_r_ref", d),
             "c_load": load_pf * 1e-12,

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
 
 # all that hubris.netlist reads of the tree, the kit aside
-SOURCES = ("hubris", "templates", "design")
+SOURCES = ("hubris", "templates", "benches", "design")
 
 START_V = 0.040
 SETTLED_V = 1e-3
