@@ -68,11 +68,13 @@ Vpair pair_design 0 {i_pair}
 * Without a nodeset the operating point from zero converged directly at some corners
 * only, and whether it did changed with a relative step of 1e-12 in VDD; the source
 * stepping that followed ran into the xhigh_po body's overflow at ff -40 C in one CI
-* run (doc/ct_integrator.md, "Operating point and feedback sign"). The nodeset starts both set-ups at
-* their design common modes, and the operating point then converged directly at all
-* five corners under eight such steps. A nodeset steers the solver away from a second,
-* latched state and so can hide one (finding 34): the noise bench, which sets none,
-* and the start-up transient of tests/test_feedback_sign.py look for that state.
+* run (doc/ct_integrator.md, "Operating point and feedback sign"). The nodeset starts
+* both set-ups at their design common modes, and the operating point then converged
+* directly at all five corners under eight such steps. A nodeset steers the solver away
+* from a second, latched state and so can hide one (finding 34): the noise bench, which
+* sets none, and the start-up transient of tests/test_feedback_sign.py at every corner
+* look for that state in the closed integrator at code 16; set-up A and the other
+* states of set-up B have no such ramp.
 * Gmin stepping can drive the xhigh_po models past their range, where ngspice reports
 * an error, so an operating point that does not converge directly is left to source
 * stepping.

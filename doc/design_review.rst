@@ -180,7 +180,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - a latched operating point reads as a weak loop
      - serious
      - every closed-loop bench prints the output common mode and the pair's current, and a transient from VDD ramping up shows the state reached
-     - benches/noise_post.py and benches/loopgain_post.py print op_off = 1 past 0.1 V from VCMO or 20% from the pair's 170 uA, which the rows extra_noise_oppoint and extra_loopgain_oppoint fail. The noise bench sets no nodeset; the loop-gain bench sets one at the design common modes, because without it ngspice's first iteration failed or passed with a 1e-12 step in VDD and CI stopped once at ff -40 C on the xhigh_po body's overflow (doc/ct_integrator.md), so its check can miss a second state that the nodeset steers away from, and the noise bench and the start-up transient, at tt only, are the checks that can see one. tests/test_noise_bench.py forces the pair off and reads op_off = 1, tests/test_loopgain_post.py holds each bound, and tests/test_feedback_sign.py ramps VDD to 0.873 V and 161.4 uA at tt. The fault tail_tenth_oppoint of signoff/ct_integrator.toml plants a tenth of the tail current, which that row must catch.
+     - benches/noise_post.py and benches/loopgain_post.py print op_off = 1 past 0.1 V from VCMO or 20% from the pair's 170 uA, which the rows extra_noise_oppoint and extra_loopgain_oppoint fail. The noise bench sets no nodeset; the loop-gain bench sets one at the design common modes, because without it ngspice's first iteration failed or passed with a 1e-12 step in VDD and CI stopped once at ff -40 C on the xhigh_po body's overflow (doc/ct_integrator.md), so its check can miss a second state that the nodeset steers away from, and the noise bench and the start-up transient, both at every corner in the closed integrator at code 16 only, are the checks that can see one. tests/test_noise_bench.py forces the pair off and reads op_off = 1, tests/test_loopgain_post.py holds each bound, and tests/test_feedback_sign.py ramps VDD at every corner and reaches the noise bench's operating point (0.873 V and 161.4 uA at tt). The fault tail_tenth_oppoint of signoff/ct_integrator.toml plants a tenth of the tail current, which that row must catch.
    * - 35
      - the recycling folded cascode does not rescue the rows
      - serious

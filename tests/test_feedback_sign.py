@@ -10,11 +10,16 @@ from pathlib import Path
 import pytest
 from spice_runner import render_netlists, run_ngspice
 
+from hubris.spec import load_spec
+
 ROOT = Path(__file__).resolve().parents[1]
 FAULT = ROOT / "tests" / "faults" / "dac_sign_flipped.patch"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import oppoint  # noqa: E402
+
+CORNERS = {corner.name: corner for corner in load_spec(ROOT / "spec" / "ct_integrator.yaml",
+                                                      ROOT / "signoff" / "ct_integrator.limits.toml").corners}
 
 # all that hubris.netlist reads of the tree, the kit aside
 SOURCES = ("hubris", "templates", "benches", "design")
@@ -134,10 +139,11 @@ def test_missing_figure_fails(name):
 
 # start-up
 
-def startup(folder, tmp_path, ibias_final):
+def startup(folder, tmp_path, ibias_final, corner="tt"):
     start = time.monotonic()
     _, log = run_ngspice("integrator_startup.sp", tmp_path, netlist=str(folder),
-                         ibias_final=ibias_final)
+                         ibias_final=ibias_final, process=CORNERS[corner].process,
+                         temp=f"{CORNERS[corner].temp_c:g}")
     try:
         point = oppoint.read_point(tmp_path / "startup_end")
     except oppoint.OpError as error:
@@ -145,10 +151,13 @@ def startup(folder, tmp_path, ibias_final):
     return point, log, time.monotonic() - start
 
 
-def test_startup_reaches_the_operating_point(netlists, tmp_path):
-    point, log, seconds = startup(netlists, tmp_path, "{ibias}")
+# The loop-gain bench starts its operating point from a nodeset, which can hide a
+# latched second state (finding 34); the ramp shows the state reached at every corner.
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_startup_reaches_the_operating_point(netlists, tmp_path, corner):
+    point, log, seconds = startup(netlists, tmp_path, "{ibias}", corner)
     try:
-        oppoint.check(point, "ct_integrator start-up")
+        oppoint.check(point, f"ct_integrator start-up at {corner}")
     except oppoint.OpError as error:
         pytest.fail(f"{error} ({seconds:.1f} s of ngspice)\n{log[-2000:]}")
 

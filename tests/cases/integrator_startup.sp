@@ -1,8 +1,9 @@
 ct_integrator start-up in its closed loop from VDD at 0 V
 * Every supply, reference and asserted control ramps with VDD, so no node starts outside
-* the rails. The bench DAC closes the loop at code 16 with RZ and CHA asserted.
+* the rails. The bench DAC closes the loop at code 16 with RZ and CHA asserted. The test
+* runs it at every corner of the specification, each with its process and temperature.
 .include $XHIGH_PO
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $process
 .include $netlist/gain_network.spice
 .include $netlist/ota_core.spice
 .include $netlist/chopper_in.spice
@@ -10,7 +11,7 @@ ct_integrator start-up in its closed loop from VDD at 0 V
 .include $netlist/ct_integrator.spice
 .include $netlist/bench_values.spice
 .include $netlist/bench_dac.spice
-.temp 27
+.temp $temp
 .option noinit
 .param vdd=1.8 ramp=20u
 

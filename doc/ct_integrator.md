@@ -71,7 +71,17 @@ The noise figure is checked twice at tt, by tests that the pytest of the same CI
 
 ## Operating point and feedback sign
 
-A folded cascode can settle with its pair cut off and its outputs at a rail, and a loop or noise figure read there looks like a weak circuit. The noise bench and the loop-gain bench print the output common mode and each pair device's current at every operating point, and op_off = 1 when a common mode is more than 0.1 V from VCMO or a pair current more than 20% from its design value (170 uA). The rows extra_noise_oppoint and extra_loopgain_oppoint fail on it. With the inputs and the DAC at the supply, the noise bench's pair is cut off and it reads op_off = 1 (tests/test_noise_bench.py). A transient from VDD, IBIAS, VCMO and the controls ramping up over 20 us brings the closed loop to 0.873 V of output common mode and 161.4 uA in each pair device at tt, and with IBIAS held at 0 the check fails (tests/test_feedback_sign.py).
+A folded cascode can settle with its pair cut off and its outputs at a rail, and a loop or noise figure read there looks like a weak circuit. The noise bench and the loop-gain bench print the output common mode and each pair device's current at every operating point, and op_off = 1 when a common mode is more than 0.1 V from VCMO or a pair current more than 20% from its design value (170 uA). The rows extra_noise_oppoint and extra_loopgain_oppoint fail on it. With the inputs and the DAC at the supply, the noise bench's pair is cut off and it reads op_off = 1 (tests/test_noise_bench.py). A transient from VDD, IBIAS, VCMO and the controls ramping up over 20 us brings the closed loop at code 16 to the state that the noise bench's operating point reads, at every corner, and with IBIAS held at 0 the check fails at tt (tests/test_feedback_sign.py). Output common mode and each pair device's current at the end of the ramp (tests/cases/integrator_startup.sp run through tests/spice_runner.py on this machine, 2026-12-23, on the tree of the commit that added the corners), with the noise bench's operating point of the CI run of 38760fe beside them:
+
+| corner | ramp: common mode (V) | ramp: pair (uA) | noise bench: common mode (V) | noise bench: pair (uA) |
+|---|---|---|---|---|
+| tt | 0.8728 | 161.4 | 0.8728 | 161.4 |
+| ss_hot | 0.8790 | 166.6 | 0.8790 | 166.6 |
+| ff_cold | 0.8606 | 156.4 | 0.8606 | 156.4 |
+| fs | 0.8568 | 158.8 | 0.8568 | 158.8 |
+| sf | 0.8801 | 164.0 | 0.8801 | 164.0 |
+
+The ramp covers the closed integrator at code 16 with RZ high and CHA high only; set-up A of the loop-gain bench and its other states of set-up B (codes 0 and 31, RZ low) have no ramp.
 
 The noise bench sets no nodeset. The loop-gain bench sets one, at VCMO on the outputs and at VIN_CM on the chopper's outer nodes of both set-ups, since the project's CI run of f2aa05a (2026-12-23) stopped at ff -40 C with ngspice's "out of range for ^" from the xhigh_po body, where the same netlist had converged on this machine. A probe took the loop-gain netlists of the CI run of 8b67c31, kept their five operating points (the supply read and the four states) and dropped the AC runs, and scaled VDD by 1 + k for k of 0, 1e-12, 3e-12, 1e-11, 3e-11, 1e-10, 3e-10 and 1e-9, one ngspice run for each corner and k. The probe's script is not in the repository. What it read:
 
@@ -81,7 +91,7 @@ The noise bench sets no nodeset. The loop-gain bench sets one, at VCMO on the ou
 | no nodeset, gmin stepping on | 8 at ff_cold, where gmin stepping failed in every operating point; 0 elsewhere | 2 at ff_cold, 0 elsewhere |
 | nodeset on both set-ups, gmin stepping off | 0 at every corner: all 200 operating points converged directly | 0 at every corner |
 
-Without the nodeset the outcome of the first iteration changes with a step of 1e-12 in VDD, so another machine's rounding can take it down another path, and the overflow seen in CI is that path's. The noise bench's own operating point failed its first iteration at every corner and every k, and dynamic gmin stepping completed it in all 40 runs with no error, so it keeps no nodeset. A nodeset steers the solver to the design state and can hide a second, latched one (finding 34); the noise bench's operating-point check, without a nodeset, and the start-up transient of tests/test_feedback_sign.py are the checks that can see that state, and the transient runs at tt only.
+Without the nodeset the outcome of the first iteration changes with a step of 1e-12 in VDD, so another machine's rounding can take it down another path, and the overflow seen in CI is that path's. The noise bench's own operating point failed its first iteration at every corner and every k, and dynamic gmin stepping completed it in all 40 runs with no error, so it keeps no nodeset. A nodeset steers the solver to the design state and can hide a second, latched one (finding 34); the noise bench's operating-point check, without a nodeset, and the start-up transient of tests/test_feedback_sign.py, at every corner, are the checks that can see that state, both in the closed integrator at code 16 only.
 
 The block is symmetric, so .op converges with either sign of the DAC's feedback. tests/test_feedback_sign.py releases the outputs from a 40 mV differential start and requires the difference to fall below 1 mV within a 3 us record of at most 1200 points. At tt it ends at -4.8 nV after 610 points. tests/faults/dac_sign_flipped.patch swaps the DAC's controlling nodes in a copy of the tree, where the same release ends at +1.611 V, with the outputs at the rails.
 
