@@ -16,19 +16,15 @@ Vcha cha 0 {vdd}
 Vchb chb 0 0
 
 * A: unity feedback through shifts of vcmo - vin_cm (0.5 V), so the inputs sit at
-* vin_cm (0.40 V). The differential loop is broken at the outputs and the common-mode
-* loop between the CMFB amplifier and the top sources. The circuit is symmetric, so a
-* differential injection moves no common mode and a common-mode one no difference,
-* and both probes are driven in the same runs.
+* vin_cm (0.40 V). The differential loop is broken at the outputs, and the CMFB loop
+* is closed.
 Ia vdd a_ibias {ibias}
-Xa_ota a_ip a_in a_op a_on cha chb vcmo a_ibias a_cmo a_cmi vdd 0 ota_core
+Xa_ota a_ip a_in a_op a_on cha chb vcmo a_ibias a_cmo a_cmo vdd 0 ota_core
 Xa_chop a_xp a_xn a_ip a_in cha chb 0 chopper_in
 Va_p a_lp a_op dc 0 ac 1
 Va_n a_ln a_on dc 0 ac 1 180
 Ia_p 0 a_op dc 0 ac 0
 Ia_n 0 a_on dc 0 ac 0 180
-Va_cm a_cmi a_cmo dc 0 ac 1
-Ia_cm 0 a_cmo dc 0 ac 0
 Ca_p a_lp 0 {c_load}
 Ca_n a_ln 0 {c_load}
 Va_sp a_lp a_xn {vcmo - vin_cm}
@@ -36,6 +32,9 @@ Va_sn a_ln a_xp {vcmo - vin_cm}
 
 * B, integrator loop in one of four states: codes 0, 16 and 31 with RZ high, and
 * code 16 with RZ low. The bench DAC's conductance returns to AC ground.
+* The differential loop is broken at the outputs and the CMFB loop between the CMFB
+* amplifier and the top sources. The CMFB loop is read here rather than in A because
+* in A the input common mode follows the outputs, which the integrator's does not.
 * The integrator has no DC path of its own, so its outputs would float apart at DC.
 * 1e9 H in series with the common-mode shift joins each side of X to its output, and
 * at 1 Hz its 6 Gohm is far above the network's kilohms.
@@ -54,11 +53,13 @@ Vb_hn b_lp b_hn {vcmo - vin_cm}
 Xb_cap b_xp b_xn b_lp b_ln int_cap
 Xb_chop b_xp b_xn b_ip b_in cha chb 0 chopper_in
 Ib vdd b_ibias {ibias}
-Xb_ota b_ip b_in b_op b_on cha chb vcmo b_ibias b_cm b_cm vdd 0 ota_core
+Xb_ota b_ip b_in b_op b_on cha chb vcmo b_ibias b_cmo b_cmi vdd 0 ota_core
 Vb_p b_lp b_op dc 0 ac 1
 Vb_n b_ln b_on dc 0 ac 1 180
 Ib_p 0 b_op dc 0 ac 0
 Ib_n 0 b_on dc 0 ac 0 180
+Vb_cm b_cmi b_cmo dc 0 ac 0
+Ib_cm 0 b_cmo dc 0 ac 0
 Cb_p b_lp 0 {c_load}
 Cb_n b_ln 0 {c_load}
 
@@ -124,40 +125,63 @@ foreach flag 1
     * voltage injection: each return is minus the driven side over the load side
     alter @va_p[acmag] = 1
     alter @va_n[acmag] = 1
-    alter @va_cm[acmag] = 1
     alter @vb_p[acmag] = 1
     alter @vb_n[acmag] = 1
+    alter @vb_cm[acmag] = 0
     alter @ia_p[acmag] = 0
     alter @ia_n[acmag] = 0
-    alter @ia_cm[acmag] = 0
     alter @ib_p[acmag] = 0
     alter @ib_n[acmag] = 0
+    alter @ib_cm[acmag] = 0
     ac dec 10 1 1e9
     let a = -(v(a_op) - v(a_on)) / (v(a_lp) - v(a_ln))
-    let cm = -v(a_cmo) / v(a_cmi)
     let b = -(v(b_op) - v(b_on)) / (v(b_lp) - v(b_ln))
     set name = loop_v_{$flag}_{$case}
-    wrdata $name a cm b
+    wrdata $name a b
     destroy all
 
     * current injection: each return is what the driven side takes over what the load takes
     alter @va_p[acmag] = 0
     alter @va_n[acmag] = 0
-    alter @va_cm[acmag] = 0
     alter @vb_p[acmag] = 0
     alter @vb_n[acmag] = 0
     alter @ia_p[acmag] = 1
     alter @ia_n[acmag] = 1
-    alter @ia_cm[acmag] = 1
     alter @ib_p[acmag] = 1
     alter @ib_n[acmag] = 1
     ac dec 10 1 1e9
     let a = (2 + (i(va_p) - i(va_n))) / -(i(va_p) - i(va_n))
-    let cm = (1 + i(va_cm)) / -i(va_cm)
     let b = (2 + (i(vb_p) - i(vb_n))) / -(i(vb_p) - i(vb_n))
     set name = loop_i_{$flag}_{$case}
-    wrdata $name a cm b
+    wrdata $name a b
     destroy all
+
+    * B's CMFB loop with RZ high and low, in runs of its own with the differential
+    * probes at rest. The extracted gain_network is not exactly symmetric, and a
+    * common-mode drive in the differential runs moved B's differential crossing by up
+    * to 0.8% at ss_hot.
+    let cmfb_state = ($case eq 16) or ($case eq 32)
+    if cmfb_state
+      alter @ia_p[acmag] = 0
+      alter @ia_n[acmag] = 0
+      alter @ib_p[acmag] = 0
+      alter @ib_n[acmag] = 0
+      alter @vb_cm[acmag] = 1
+      alter @ib_cm[acmag] = 0
+      ac dec 10 1 1e9
+      let cmfb = -v(b_cmo) / v(b_cmi)
+      set name = cmfb_v_{$flag}_{$case}
+      wrdata $name cmfb
+      destroy all
+
+      alter @vb_cm[acmag] = 0
+      alter @ib_cm[acmag] = 1
+      ac dec 10 1 1e9
+      let cmfb = (1 + i(vb_cm)) / -i(vb_cm)
+      set name = cmfb_i_{$flag}_{$case}
+      wrdata $name cmfb
+      destroy all
+    end
   end
 end
 .endc

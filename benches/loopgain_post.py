@@ -16,7 +16,10 @@ STATES = ("1",)
 SETUPS = {"a": "unity feedback", "b": "integrator"}
 INTEGRATOR = {"0": "code0", "16": "code16", "31": "code31", "32": "open"}
 REFERENCE_CASE = "16"
-COLUMNS = ("a", "cm", "b")
+# file stem of each run pair and the loops that it holds; B's CMFB loop is read with
+# RZ high and RZ low only
+RUNS = {"loop": ("a", "b"), "cmfb": ("cmfb",)}
+CMFB_CASES = ("16", "32")
 DC_HZ = 1.0
 HIGH_HZ = 1e6
 NO_CROSSING = (0.0, None)
@@ -150,19 +153,25 @@ def lowest(figures, prefix):
 
 
 def case_gains(folder, flag, case):
-    """Frequencies and the loop gain of every column of one run pair."""
-    voltage_path = folder / f"loop_v_{flag}_{case}"
-    current_path = folder / f"loop_i_{flag}_{case}"
-    frequencies, voltage = read_returns(voltage_path)
-    current_frequencies, current = read_returns(current_path)
-    if current_frequencies != frequencies:
-        raise PostError(f"{voltage_path} and {current_path} do not share their frequencies")
-    for name in COLUMNS:
-        for path, table in ((voltage_path, voltage), (current_path, current)):
-            if name not in table:
-                raise PostError(f"{path}: no column {name}")
-    return frequencies, {name: [loop_gain(v, i) for v, i in zip(voltage[name], current[name])]
-                         for name in COLUMNS}
+    """Frequencies and the loop gain of every loop of one case, from its run pairs."""
+    found, gains = None, {}
+    for stem, columns in RUNS.items():
+        if stem == "cmfb" and case not in CMFB_CASES:
+            continue
+        voltage_path = folder / f"{stem}_v_{flag}_{case}"
+        current_path = folder / f"{stem}_i_{flag}_{case}"
+        frequencies, voltage = read_returns(voltage_path)
+        current_frequencies, current = read_returns(current_path)
+        if current_frequencies != frequencies or (found is not None and found != frequencies):
+            raise PostError(f"{voltage_path} and {current_path} do not share their frequencies "
+                            "with each other and the case's other runs")
+        found = frequencies
+        for name in columns:
+            for path, table in ((voltage_path, voltage), (current_path, current)):
+                if name not in table:
+                    raise PostError(f"{path}: no column {name}")
+            gains[name] = [loop_gain(v, i) for v, i in zip(voltage[name], current[name])]
+    return found, gains
 
 
 def check_points(folder, flag):
@@ -188,8 +197,9 @@ def check_points(folder, flag):
 def state_figures(folder, flag):
     """Figures of every loop in one chopper state.
 
-    The unity-feedback loop (a) and the CMFB loop (cm) do not depend on B's state,
-    so they are read from the code 16 runs.
+    The unity-feedback loop (a) does not depend on B's state, so it is read from the
+    code 16 runs. The integrator's loop (b) is read in every state of B, and its CMFB
+    loop (cmfb) with RZ high at code 16 and with RZ low.
     """
     chopper = CHOPPER[flag]
     figures = {}
@@ -199,14 +209,19 @@ def state_figures(folder, flag):
     f_hz, margin = integrator_crossing(frequencies, gains["a"], where)
     figures[f"unity_ugbw_mhz_{chopper}"] = f_hz / 1e6
     figures[f"unity_pm_deg_{chopper}"] = margin
-    f_hz, margin = last_crossing(frequencies, gains["cm"], f"CMFB loop {chopper}")
-    figures[f"cmfb_ugbw_mhz_{chopper}"] = f_hz / 1e6
-    figures[f"cmfb_pm_deg_{chopper}"] = margin
     for case, name in INTEGRATOR.items():
         frequencies, gains = case_gains(folder, flag, case)
         f_hz, margin = integrator_crossing(frequencies, gains["b"], f"{name} {chopper}")
         figures[f"ugbw_mhz_{name}_{chopper}"] = f_hz / 1e6
         figures[f"pm_deg_{name}_{chopper}"] = margin
+
+        if case not in CMFB_CASES:
+            continue
+        where = f"CMFB loop {name} {chopper}"
+        figures[f"cmfb_dc_db_{name}_{chopper}"] = gain_at(frequencies, gains["cmfb"], DC_HZ, where)
+        f_hz, margin = last_crossing(frequencies, gains["cmfb"], where)
+        figures[f"cmfb_ugbw_mhz_{name}_{chopper}"] = f_hz / 1e6
+        figures[f"cmfb_pm_deg_{name}_{chopper}"] = margin
     return figures
 
 

@@ -50,7 +50,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - bandwidth and supply current did not close together
      - serious
      - the smaller pair at 150 uA
-     - The seed searches the pair and cascode currents within the supply row and predicts 480 uA. The bench row is ct_integrator:spec:supply_current.
+     - The seed searches the pair and cascode currents within the supply row and predicts 480 uA. benches/supply.sp reads the current at the VDD source with IBIAS drawn from it, at every corner: 460.3 to 478.8 uA on the schematic (the spec run of the issue-15 tree on 2026-12-23), under the row's 500 uA. tests/test_supply.py holds it at tt within 5% of the drawn branch currents (hubris.ota.supply_ua). The row waits for the top cell's layout.
    * - 9
      - wire resistance could break DNL unseen
      - serious
@@ -125,7 +125,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the CMFB's reference devices leave saturation, and headroom was checked only on the seed's model
      - serious
      - a headroom check on the simulated operating point at every corner, and the CMFB resized until it holds
-     - Not built yet: the supply bench with its role list and the row extra_headroom are step 2. Only the seed's own model check runs (tests/test_seed.py).
+     - benches/supply.sp reads Vds - Vdsat of every transistor that templates/roles.txt lists as saturated, at the operating point of the closed integrator, and the row extra_headroom (at least 50 mV) runs at every corner. The CMFB loads and steered sources went from 1.5 to 0.4 uA/um, and the PMOS cascode line's drop became a triode PMOS in series with its resistor (doc/ota_core.md). The schematic's least margin is now 82.0 mV (folding sink at ss_hot, the spec run of the issue-15 tree on 2026-12-23), where it was -89.9 mV. tests/test_supply.py flags 49 mV and passes 51 mV, and tests/faults/cmfb_dense.patch puts the old density back, which the fault cmfb_dense of signoff/ct_integrator.toml requires extra_headroom to catch.
    * - 24
      - the closed-loop benches' feedback sign cannot be checked at the operating point
      - serious
@@ -135,7 +135,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the CMFB loop was probed with the wrong load
      - serious
      - the CMFB loop is probed inside the integrator with RZ high and low
-     - Not built yet: benches/loopgain.sp still probes the CMFB in set-up A only (2.69 MHz and 81.5 degrees at ss 125 C on the corrected model, the sign-off run of commit d953394 on 2026-12-23). Set-up B's CMFB probe is step 2.
+     - Set-up B of benches/loopgain.sp probes the CMFB loop in runs of its own with RZ high and with RZ low, and set-up A no longer does. With RZ high it crosses at 0.545 to 0.772 MHz with 53 to 67 dB at DC, with RZ low at 3.57 to 4.04 MHz (the spec run of the issue-15 tree on 2026-12-23). benches/cmstep.sp measures the common mode's recovery from a 50 mV step at the outputs: 148 to 415 ns with RZ low and 871 to 1099 ns with RZ high, against half a chopper period of 162.8 ns, which the row extra_cmfb_recovery holds with RZ low; its miss stands in signoff/pending (doc/ct_integrator.md).
    * - 26
      - the schematic network lacks the contact resistance of the extraction
      - minor
@@ -160,7 +160,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - a headroom figure over every device is negative by design
      - serious
      - the headroom check reads only a role list of devices that must saturate, and the switches get an on-resistance check
-     - Not built yet: the supply bench and its role list are step 2.
+     - templates/roles.txt lists the saturated transistors, the on switches and one triode resistor, and the headroom figure reads only the first. Each on switch (the input and output choppers, SW1 and the code-16 tap) is held by extra_switch_ron to 1.5 times the on-resistance of one finger at its channel's design voltage; the schematic reads at most 1.22, the output chopper at ff -40 C. tests/test_supply.py checks that every transistor of ota_core has a role, and the bounds and orders of both checks.
    * - 31
      - a model scan was counted as an attempt on a row out of reach
      - serious
@@ -175,12 +175,12 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the steered top sources sit in triode, and the CMFB loses its range at sf with a high folding node
      - serious
      - a role list names the steered tops and the CMFB devices for the headroom figure
-     - Not built yet: the supply bench's headroom figure comes with ct_integrator:spec:supply_current.
+     - The role list names the steered sources and every CMFB device, and the resized CMFB holds at every corner (the steered sources keep 97.9 mV or more, the spec run of the issue-15 tree on 2026-12-23). A scan of the folding node at 0.55, 0.65 and 0.75 V against VCMO at 0.85, 0.925 and 1.0 V at every corner, run with a script outside the repository on the noise bench's circuit, kept at least 79 mV on every CMFB device and steered source and the output common mode within 45 mV of VCMO; the NMOS cascodes and their line's push fell under 50 mV at the high folding node with a low VCMO, which is the optimiser's to avoid.
    * - 34
      - a latched operating point reads as a weak loop
      - serious
      - every closed-loop bench prints the output common mode and the pair's current, and a transient from VDD ramping up shows the state reached
-     - benches/noise_post.py and benches/loopgain_post.py print op_off = 1 past 0.1 V from VCMO or 20% from the pair's 170 uA, which the rows extra_noise_oppoint and extra_loopgain_oppoint fail. The noise bench sets no nodeset; the loop-gain bench sets one at the design common modes, because without it ngspice's first iteration failed or passed with a 1e-12 step in VDD and CI stopped once at ff -40 C on the xhigh_po body's overflow (doc/ct_integrator.md), so its check can miss a second state that the nodeset steers away from, and the noise bench and the start-up transient, both at every corner in the closed integrator at code 16 only, are the checks that can see one. tests/test_noise_bench.py forces the pair off and reads op_off = 1, tests/test_loopgain_post.py holds each bound, and tests/test_feedback_sign.py ramps VDD at every corner and reaches the noise bench's operating point (0.873 V and 161.4 uA at tt). The fault tail_tenth_oppoint of signoff/ct_integrator.toml plants a tenth of the tail current, which that row must catch.
+     - benches/noise_post.py, benches/loopgain_post.py and benches/supply_post.py print op_off = 1 past 0.1 V from VCMO or 20% from the pair's 170 uA, which the rows extra_noise_oppoint, extra_loopgain_oppoint and extra_supply_oppoint fail. The noise bench sets no nodeset; the loop-gain bench sets one at the design common modes, because without it ngspice's first iteration failed or passed with a 1e-12 step in VDD and CI stopped once at ff -40 C on the xhigh_po body's overflow (doc/ct_integrator.md), so its check can miss a second state that the nodeset steers away from, and the noise bench and the start-up transient, both at every corner in the closed integrator at code 16 only, are the checks that can see one. tests/test_noise_bench.py forces the pair off and reads op_off = 1, tests/test_loopgain_post.py holds each bound, and tests/test_feedback_sign.py ramps VDD at every corner and reaches the noise bench's operating point (0.873 V and 161.4 uA at tt). The fault tail_tenth_oppoint of signoff/ct_integrator.toml plants a tenth of the tail current, which that row must catch.
    * - 35
      - the recycling folded cascode does not rescue the rows
      - serious

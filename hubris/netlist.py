@@ -1,6 +1,8 @@
 """Render cell netlists from the jinja2 templates."""
 
 import argparse
+import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +11,20 @@ import jinja2
 from hubris import models, network, ota
 
 ROOT = Path(__file__).resolve().parent.parent
+INSTANCE = re.compile(r"^(X\S+)\s.*?\s(sky130_fd_pr__[np]fet_01v8)\s(.*)$")
+PARAMETER = re.compile(r"(\w+)=(\S+)")
+
+
+class BenchError(ValueError):
+    """A bench cannot be rendered from the cells and the role list."""
+
+
+def _roles():
+    # the role list's reader also serves the bench's post script, which runs without hubris
+    spec = importlib.util.spec_from_file_location("roles", ROOT / "benches" / "roles.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def _template(name, folder="templates"):
@@ -58,6 +74,75 @@ def render_bench_dac(design_path=ota.DESIGN_PATH):
         **{term: body[term] for term in models.TEMPERATURE_TERMS})
 
 
+def _transistors(text):
+    """{instance: (model, {parameter: value})} of a rendered cell's transistors."""
+    found = {}
+    for line in text.splitlines():
+        match = INSTANCE.match(line)
+        if match:
+            found[match[1].lower()] = (match[2], dict(PARAMETER.findall(match[3])))
+    return found
+
+
+def _cells(top_text):
+    """{instance of the top cell: its cell}"""
+    lines = []
+    for line in top_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return {fields[0].lower(): fields[-1] for fields in map(str.split, lines)
+            if fields and fields[0][0] in "Xx"}
+
+
+def render_supply_bench(texts, roles_path=None):
+    """The supply bench, with a vector of every listed transistor of the rendered cells."""
+    roles = _roles()
+    try:
+        saturated, switches, triode = roles.read(roles_path or roles.ROLES)
+    except roles.RoleError as error:
+        raise BenchError(str(error)) from None
+    cells = _cells(texts["ct_integrator"])
+    transistors = {}
+
+    def device(instance):
+        parent, name = instance.lower().split(".")
+        name = f"x{name}"
+        if parent not in cells or cells[parent] not in texts:
+            raise BenchError(f"{instance}: ct_integrator has no instance {parent} of a rendered cell")
+        cell = cells[parent]
+        if cell not in transistors:
+            transistors[cell] = _transistors(texts[cell])
+        if name not in transistors[cell]:
+            raise BenchError(f"{instance}: {cell} has no transistor {name}")
+        model, parameters = transistors[cell][name]
+        return {"column": roles.stem(instance), "model": model, "parameters": parameters,
+                "vector": f"m.xdut.{parent}.{name}.m{model}"}
+
+    probes = []
+    for name, (level, instances) in switches.items():
+        devices = [device(instance) for instance in instances]
+        shapes = {(d["model"], d["parameters"].get("w"), d["parameters"].get("l"),
+                   d["parameters"].get("nf", "1")) for d in devices}
+        if len(shapes) != 1:
+            raise BenchError(f"switch {name}: its instances are not drawn alike")
+        model, w, l, fingers = shapes.pop()
+        try:
+            finger_w = float(w) / int(fingers)
+        except (TypeError, ValueError):
+            raise BenchError(f"switch {name}: width {w!r} and fingers {fingers!r}") from None
+        probes.append({"name": name, "level": level, "model": model, "w": f"{finger_w:g}", "l": l,
+                       "fingers": int(fingers) * len(devices), "devices": devices,
+                       "vector": f"m.xprobe_{name}.m{model}"})
+    return _template("supply.sp.j2", "benches").render(
+        saturated=[(role, [device(instance) for instance in instances])
+                   for role, instances in saturated.items()],
+        triode=[(role, [device(instance) for instance in instances])
+                for role, instances in triode.items()],
+        probes=probes)
+
+
 def render_bench_values(seed_path=ota.SEED_PATH, design_path=ota.DESIGN_PATH):
     values = ota.bench_values(seed_path, design_path)
     lines = ["* Design values of the testbenches",
@@ -78,14 +163,17 @@ def main(argv=None):
     try:
         for cell, render in renderers.items():
             texts[cell] = render()
-    except (network.NetworkError, ota.DrawnError, models.ModelError, jinja2.TemplateError) as error:
+        texts["supply"] = render_supply_bench(texts)
+    except (network.NetworkError, ota.DrawnError, models.ModelError, jinja2.TemplateError,
+            BenchError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for cell, text in texts.items():
-        (out / f"{cell}.spice").write_text(text)
-        print(f"netlist: wrote {out / cell}.spice")
+        path = out / (f"{cell}.sp" if cell == "supply" else f"{cell}.spice")
+        path.write_text(text)
+        print(f"netlist: wrote {path}")
     return 0
 
 

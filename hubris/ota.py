@@ -132,7 +132,6 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
     s, d = str(seed_path), str(design_path)
     dev = _drawn(seed, design, s, d)
     degeneration = _get(seed, "devices.sink.degeneration", s)
-    supply_v = _positive(design, "supply_v", d)
     branch_ua = _positive(design, "ota.drawn.branch_ua", d)
     steered_ua = _positive(design, "ota.drawn.steered_ua", d)
     steered_density = _positive(design, "ota.drawn.steered_density_ua_um", d)
@@ -140,7 +139,11 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
     shift_model = _get(design, "ota.drawn.level_shift.model", d)
     shift_w = _positive(design, "ota.drawn.level_shift.w_um", d)
     folding_v = _positive(design, "ota.folding_node_v", d)
-    top_node_v = _positive(design, "ota.top_node_v", d)
+    top_drop_v = _positive(design, "ota.drawn.top_drop_v", d)
+    switch_model = _get(design, "ota.drawn.top_switch.model", d)
+    switch_w = _positive(design, "ota.drawn.top_switch.w_um", d)
+    switch_l = _positive(design, "ota.drawn.top_switch.l_um", d)
+    switch_ohm = _positive(design, "ota.drawn.top_switch.r_on_ohm", d)
 
     def plain(name):
         device = dev[name]
@@ -166,6 +169,11 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
         ohm = volts / (current_ua * 1e-6)
         return resistor(shift_model, shift_w, _length(shift_w, ohm))
 
+    # the triode switch takes its share of the top drop, the resistor the rest
+    resistor_v = top_drop_v - switch_ohm * branch_ua * 1e-6
+    if resistor_v <= 0:
+        raise DrawnError(f"the top switch alone drops more than top_drop_v of {top_drop_v} V")
+
     # each load diode carries one CMFB tail's current at balance
     load_w = cmfb_tail["current_ua"] / steered_density
     return {
@@ -187,7 +195,8 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
         "tail_replica": _replica(dev["tail"], branch_ua),
         "top_replica": _replica(fixed_top, branch_ua),
         "pcascode_replica": _replica(dev["pcascode"], branch_ua),
-        "top_drop": drop(supply_v - top_node_v, branch_ua),
+        "top_switch": mos(switch_model, switch_w, switch_l),
+        "top_drop": drop(resistor_v, branch_ua),
         "sink_push": _replica(dev["tail"], sink_finger_ua),
         "sink_replica": mos(sink["model"], _finger(sink), sink["l_um"]),
         "sink_replica_degeneration": resistor(degeneration["model"], degeneration["w_um"],
@@ -196,6 +205,23 @@ def ota_core(seed_path=SEED_PATH, design_path=DESIGN_PATH):
         "ncascode_replica": _replica(dev["ncascode"], branch_ua),
         "fold_drop": drop(folding_v, branch_ua),
     }
+
+
+def supply_ua(seed_path=SEED_PATH, design_path=DESIGN_PATH):
+    """Current from VDD with every branch of ota_core at its design current, IBIAS included."""
+    seed = _load(seed_path)
+    design = _load(design_path)
+    s, d = str(seed_path), str(design_path)
+    dev = _drawn(seed, design, s, d)
+    branch_ua = _positive(design, "ota.drawn.branch_ua", d)
+    sink = dev["sink"]
+    cmfb_tail = dev["cmfb_tail"]
+    # tail, both top sources with their steered parts, both CMFB loads, IBIAS, the tail,
+    # top and PMOS cascode lines, the NMOS cascode line's push and the sink line's push
+    return (dev["tail"]["current_ua"] + 2 * dev["top"]["current_ua"]
+            + cmfb_tail["count"] * cmfb_tail["current_ua"]
+            + _positive(design, "ota.bias.ibias_ua", d) + 4 * branch_ua
+            + sink["current_ua"] / sink["fingers"])
 
 
 def _length(w_um, ohm):
@@ -253,6 +279,7 @@ def bench_values(seed_path=SEED_PATH, design_path=DESIGN_PATH):
             "c_load": load_pf * 1e-12,
             "vin_cm": _positive(design, "vin_cm_v", d),
             "vcmo": _positive(design, "vcmo_v", d),
+            "v_fold": _positive(design, "ota.folding_node_v", d),
             "ibias": _positive(design, "ota.bias.ibias_ua", d) * 1e-6,
             "i_pair": pair["current_ua"] * 1e-6}
 

@@ -52,7 +52,9 @@ def write_returns(path, frequencies, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-LOOPS = ("a", "cm") + tuple(post.INTEGRATOR.values())
+# the unity loop, the integrator's loop in each state, and its CMFB loop with RZ high and low
+CMFB_STATES = tuple(post.INTEGRATOR[case] for case in post.CMFB_CASES)
+LOOPS = ("a",) + tuple(post.INTEGRATOR.values()) + tuple(f"cmfb_{name}" for name in CMFB_STATES)
 
 
 # a balanced operating point of both set-ups, written as the bench writes it
@@ -69,13 +71,16 @@ def write_state(folder, flag, loops):
     for case in post.INTEGRATOR:
         write_point(folder / f"op_{flag}_{case}", POINT)
     for case, name in post.INTEGRATOR.items():
-        columns = {"a": loops["a"], "cm": loops["cm"], "b": loops[name]}
-        voltage = {column: [voltage_return(gain) for gain in gains]
-                   for column, gains in columns.items()}
-        current = {column: [complex(CURRENT_RETURN)] * len(gains)
-                   for column, gains in columns.items()}
-        write_returns(folder / f"loop_v_{flag}_{case}", FREQUENCIES, voltage)
-        write_returns(folder / f"loop_i_{flag}_{case}", FREQUENCIES, current)
+        runs = {"loop": {"a": loops["a"], "b": loops[name]}}
+        if case in post.CMFB_CASES:
+            runs["cmfb"] = {"cmfb": loops[f"cmfb_{name}"]}
+        for stem, columns in runs.items():
+            voltage = {column: [voltage_return(gain) for gain in gains]
+                       for column, gains in columns.items()}
+            current = {column: [complex(CURRENT_RETURN)] * len(gains)
+                       for column, gains in columns.items()}
+            write_returns(folder / f"{stem}_v_{flag}_{case}", FREQUENCIES, voltage)
+            write_returns(folder / f"{stem}_i_{flag}_{case}", FREQUENCIES, current)
 
 
 def write_design(folder, cha=None, chb=None):
@@ -208,7 +213,8 @@ WORSE = {
     "ugbw_mhz": ("code16", single_pole(1e4, 1e3), "ugbw_mhz_code16"),
     "pm_deg": ("code16", two_pole(1e4, 2e3, 20e6), "pm_deg_code16"),
     "dc_gain_db": ("a", single_pole(1e3, 20e3), "dc_gain_db"),
-    "cmfb_pm_deg": ("cm", two_pole(1e4, 2e3, 20e6), "cmfb_pm_deg"),
+    "cmfb_ugbw_mhz": ("cmfb_code16", single_pole(1e4, 1e3), "cmfb_ugbw_mhz_code16"),
+    "cmfb_pm_deg": ("cmfb_code16", two_pole(1e4, 2e3, 20e6), "cmfb_pm_deg_code16"),
 }
 
 
@@ -222,29 +228,106 @@ def test_worse_state_is_reported(tmp_path, monkeypatch, capsys, figure, worse, b
     assert result[figure] < result[f"{name}_{better}"] - 5
 
 
+# CMFB loop in each state of the integrator
+
+# about 55 dB, crossing near 0.44 MHz with a second pole at 20 MHz
+SLOW_CMFB = two_pole(10 ** (55 / 20), 0.44e6 / 10 ** (55 / 20), 20e6)
+
+
+@pytest.mark.parametrize("worse, better", [("code16", "open"), ("open", "code16")])
+@pytest.mark.parametrize("figure", ["cmfb_ugbw_mhz", "cmfb_pm_deg"])
+def test_worse_integrator_state_of_the_cmfb_loop(tmp_path, monkeypatch, capsys, figure,
+                                                  worse, better):
+    loops = {"cmfb_code16": SLOW_CMFB, "cmfb_open": NOMINAL}
+    if worse == "open":
+        loops = {"cmfb_code16": NOMINAL, "cmfb_open": SLOW_CMFB}
+    if figure == "cmfb_pm_deg":
+        # the same crossing, with the margin taken away by a pole near it
+        loops = {f"cmfb_{worse}": two_pole(1e4, 2e3, 20e6), f"cmfb_{better}": NOMINAL}
+    write_design(tmp_path, cha=loops, chb=loops)
+    result = printed(capsys, monkeypatch, tmp_path)
+    assert result[figure] == result[f"{figure}_{worse}_cha"]
+    assert result[figure] < result[f"{figure}_{better}_cha"] - 5
+    assert result[figure] <= min(value for name, value in result.items()
+                                 if name.startswith(f"{figure}_"))
+
+
+def test_cmfb_figures_with_rz_high_and_low(tmp_path, monkeypatch, capsys):
+    write_design(tmp_path, cha={"cmfb_code16": SLOW_CMFB})
+    result = printed(capsys, monkeypatch, tmp_path)
+    for name in post.INTEGRATOR.values():
+        for figure in ("cmfb_ugbw_mhz", "cmfb_pm_deg", "cmfb_dc_db"):
+            read = f"{figure}_{name}_cha" in result and f"{figure}_{name}_chb" in result
+            assert read == (name in CMFB_STATES)
+    assert result["cmfb_dc_db_code16_cha"] == pytest.approx(55, abs=1e-3)
+    assert result["cmfb_dc_db_code16_chb"] == pytest.approx(80, abs=1e-3)
+    assert result["cmfb_ugbw_mhz_code16_cha"] == pytest.approx(0.44, rel=0.01)
+    assert result["cmfb_ugbw_mhz"] == result["cmfb_ugbw_mhz_code16_cha"]
+    # the second pole is 45 times higher, so it takes about 1.3 degrees
+    assert result["cmfb_pm_deg_code16_cha"] == pytest.approx(
+        90 - math.degrees(math.atan(0.44e6 / 20e6)), abs=0.2)
+
+
+def test_cmfb_loop_below_0db_reads_0mhz(tmp_path, monkeypatch, capsys):
+    write_design(tmp_path, chb={"cmfb_open": single_pole(0.5, 1e6)})
+    result = printed(capsys, monkeypatch, tmp_path)
+    assert result["cmfb_ugbw_mhz_open_chb"] == 0.0
+    assert result["cmfb_ugbw_mhz"] == 0.0
+    assert "cmfb_pm_deg" not in result and "cmfb_pm_deg_open_chb" not in result
+    assert result["cmfb_dc_db_open_chb"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+def test_cmfb_loop_above_0db_everywhere_exits_1(tmp_path, monkeypatch, capsys):
+    write_design(tmp_path, cha={"cmfb_code16": single_pole(1e7, 1e3)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    assert "CMFB loop code16 cha" in capsys.readouterr().err
+
+
 # refused returns
 
-def drop_column(folder):
-    columns = {"a": NOMINAL, "cm": NOMINAL}
-    write_returns(folder / "loop_v_1_31", FREQUENCIES,
+def drop_column(folder, path, columns):
+    write_returns(folder / path, FREQUENCIES,
                   {name: [voltage_return(gain) for gain in gains] for name, gains in columns.items()})
 
 
+def drop_field(path, row):
+    lines = path.read_text().splitlines()
+    lines[row] = " ".join(lines[row].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+
+
 def shift_frequencies(folder):
-    columns = {name: [complex(CURRENT_RETURN)] * len(FREQUENCIES) for name in post.COLUMNS}
+    columns = {name: [complex(CURRENT_RETURN)] * len(FREQUENCIES) for name in ("a", "b")}
     write_returns(folder / "loop_i_0_0", [1.001 * f for f in FREQUENCIES], columns)
+
+
+def shift_cmfb_frequencies(folder):
+    columns = {"cmfb": [complex(CURRENT_RETURN)] * len(FREQUENCIES)}
+    shifted = [1.001 * f for f in FREQUENCIES]
+    write_returns(folder / "cmfb_i_1_16", shifted, columns)
+    write_returns(folder / "cmfb_v_1_16", shifted,
+                  {"cmfb": [voltage_return(gain) for gain in NOMINAL]})
 
 
 DAMAGE = {
     "missing_file": (lambda folder: (folder / "loop_i_0_32").unlink(), "loop_i_0_32"),
-    "missing_column": (drop_column, "no column b"),
+    "missing_cmfb_file": (lambda folder: (folder / "cmfb_v_1_32").unlink(), "cmfb_v_1_32"),
+    "missing_column": (lambda folder: drop_column(folder, "loop_v_1_31", {"a": NOMINAL}),
+                       "no column b"),
+    "missing_cmfb_column": (lambda folder: drop_column(folder, "cmfb_i_0_16", {"cm": NOMINAL}),
+                            "no column cmfb"),
+    "garbled_cmfb": (lambda folder: replace_field(folder / "cmfb_i_0_32", 12, 2, "0.3e"),
+                     "not a number"),
+    "short_line": (lambda folder: drop_field(folder / "cmfb_v_1_32", 30), "2 fields, not 3"),
     "garbled_number": (lambda folder: replace_field(folder / "loop_v_1_16", 5, 3, "1.2.3e4"),
                        "not a number"),
-    "nan": (lambda folder: replace_field(folder / "loop_i_1_0", 40, 6, "nan"), "not finite"),
+    "nan": (lambda folder: replace_field(folder / "loop_i_1_0", 40, 4, "nan"), "not finite"),
     "empty_file": (lambda folder: (folder / "loop_v_0_31").write_text(""), "empty"),
     "wrong_header": (lambda folder: replace_field(folder / "loop_v_0_16", 0, 0, "hertz"),
                      "header"),
     "frequencies_differ": (shift_frequencies, "share their frequencies"),
+    "cmfb_frequencies_differ": (shift_cmfb_frequencies, "share their frequencies"),
 }
 
 

@@ -8,9 +8,9 @@ The layout generator (hubris/layout/gain_network.py) writes a Magic Tcl script t
 
 The OTA starts from a hand seed. `make gmid` sweeps nfet_01v8 and pfet_01v8 at the five corners in ngspice into gm/ID tables (build/gmid, one CSV per device and corner, one 10 um finger over L, Vgs and Vds, with gm, gds, Cgg, the drain's capacitance and the gate-referred noise at 10 kHz and 10 MHz). `make seed` sizes ota_core from those tables and the design values into design/ota_seed.yaml, with the noise budget, loop crossings, DC gain, headroom and supply current per corner in doc/studies/ota_seed.md. Both files are generated and name their generator. The seed is a prediction, and the benches of the OTA issues hold the rows.
 
-The drawn cells `ota_core`, `chopper_in` and `int_cap` are rendered from the seed by hubris/ota.py and the templates, with the changes to the seed listed under `ota.drawn` in design/ct_integrator.yaml (doc/ota_core.md describes the circuit). Their layouts are not drawn yet, so signoff holds their schematics to the loop-gain rows. benches/loopgain.sp breaks the loops with Tian's probe: ota_core in unity feedback for the DC gain and the CMFB loop, and the integrator loop at codes 0, 16 and 31 with RZ high and once with RZ low. On the symmetric schematic both chopper states read the same, so it runs CHA high only. benches/loopgain_post.py combines the two injections into the loop gain and reads each loop at its last falling 0 dB crossing. The benches take R_REF, R_D, the load, the common modes and the pair's design current from build/netlist/bench_values.spice, which `make netlists` writes from the design files.
+The drawn cells `ota_core`, `chopper_in` and `int_cap` are rendered from the seed by hubris/ota.py and the templates, with the changes to the seed listed under `ota.drawn` in design/ct_integrator.yaml (doc/ota_core.md describes the circuit). Their layouts are not drawn yet, so signoff holds their schematics to the loop-gain rows. benches/loopgain.sp breaks the loops with Tian's probe: ota_core in unity feedback for the DC gain, the integrator loop at codes 0, 16 and 31 with RZ high and once with RZ low, and the integrator's CMFB loop with RZ high and low. On the symmetric schematic both chopper states read the same, so it runs CHA high only. benches/loopgain_post.py combines the two injections into the loop gain and reads each loop at its last falling 0 dB crossing. The benches take R_REF, R_D, the load, the common modes and the pair's design current from build/netlist/bench_values.spice, which `make netlists` writes from the design files.
 
-The top cell `ct_integrator` (templates/ct_integrator.spice.j2) wires the four cells, and doc/ct_integrator.md describes it with its benches and figures. Every closed-loop bench includes build/netlist/bench_dac.spice, the bench DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage that follows the opposite output, with the tc1 and tc2 of the kit's xhigh_po body. benches/noise.sp measures the input-referred noise at 10 kHz at code 16 with the chopper held, and benches/noise_post.py splits it into device groups. The noise and loop-gain benches print the output common mode and the pair's current at each operating point, and op_off = 1 when either is off (a latched state), which the rows extra_noise_oppoint and extra_loopgain_oppoint fail. tests/test_feedback_sign.py proves the DAC's sign by a release from a 40 mV differential start, and its planted fault (tests/faults/dac_sign_flipped.patch) flips that sign in a copy of the tree.
+The top cell `ct_integrator` (templates/ct_integrator.spice.j2) wires the four cells, and doc/ct_integrator.md describes it with its benches and figures. Every closed-loop bench includes build/netlist/bench_dac.spice, the bench DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage that follows the opposite output, with the tc1 and tc2 of the kit's xhigh_po body. benches/noise.sp measures the input-referred noise at 10 kHz at code 16 with the chopper held, and benches/noise_post.py splits it into device groups. The noise and loop-gain benches print the output common mode and the pair's current at each operating point, and op_off = 1 when either is off (a latched state), which the rows extra_noise_oppoint and extra_loopgain_oppoint fail. benches/supply.sp, which `make netlists` renders from the role list templates/roles.txt, reads the supply current, the least Vds - Vdsat over the transistors that must saturate (extra_headroom) and the on switches' on-resistance (extra_switch_ron). benches/cmstep.sp releases the outputs from a 50 mV common-mode step and reads the recovery time, which the row extra_cmfb_recovery holds to half a chopper period with RZ low. tests/test_feedback_sign.py proves the DAC's sign by a release from a 40 mV differential start, and its planted fault (tests/faults/dac_sign_flipped.patch) flips that sign in a copy of the tree.
 
 ## Resistor model
 

@@ -61,7 +61,7 @@ Figures of the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23),
 | fs | 36.57 | 37.88 | 18.21 | 4.18 | 2.70 | 25.70 | 14.76 | 6.50 | 1.23 | 7.66 |
 | sf | 36.02 | 37.33 | 18.10 | 3.86 | 2.52 | 25.46 | 14.32 | 6.31 | 1.17 | 7.34 |
 
-The row (at most 35 nV/rtHz) is met at ff -40 C only. The output chopper and the CMFB and bias give less than 0.1 nV at every corner. The CMFB, tail and bias noise is common mode, and the symmetric schematic cancels it.
+After the CMFB resize (Supply current and headroom, below) the spec run of the issue-15 tree reads 44.41 nV/rtHz at ss 125 C, where the steered top sources now saturate and the top group rises to 9.52, and 30.42 at ff -40 C; the other corners moved by at most 0.02. The row (at most 35 nV/rtHz) is met at ff -40 C only. The output chopper and the CMFB and bias give less than 0.1 nV at every corner. The CMFB, tail and bias noise is common mode, and the symmetric schematic cancels it.
 
 The schematic network lacks the 70.8 ohm of R_A wiring that the solver counts, so its code-16 gain is 8% above the design value, and its noise gain is 3.67 where 3.77 is expected with the wiring. The figures above are therefore somewhat optimistic against the extracted top.
 
@@ -94,6 +94,40 @@ The noise bench sets no nodeset. The loop-gain bench sets one, at VCMO on the ou
 Without the nodeset the outcome of the first iteration changes with a step of 1e-12 in VDD, so another machine's rounding can take it down another path, and the overflow seen in CI is that path's. The noise bench's own operating point failed its first iteration at every corner and every k, and dynamic gmin stepping completed it in all 40 runs with no error, so it keeps no nodeset. A nodeset steers the solver to the design state and can hide a second, latched one (finding 34); the noise bench's operating-point check, without a nodeset, and the start-up transient of tests/test_feedback_sign.py, at every corner, are the checks that can see that state, both in the closed integrator at code 16 only.
 
 The block is symmetric, so .op converges with either sign of the DAC's feedback. tests/test_feedback_sign.py releases the outputs from a 40 mV differential start and requires the difference to fall below 1 mV within a 3 us record of at most 1200 points. At tt it ends at -4.8 nV after 610 points. tests/faults/dac_sign_flipped.patch swaps the DAC's controlling nodes in a copy of the tree, where the same release ends at +1.611 V, with the outputs at the rails.
+
+## Supply current and headroom
+
+benches/supply.sp runs the noise bench's circuit at its operating point, with IBIAS drawn from the same VDD source, and reads the block's current at that source. `make netlists` renders it from benches/supply.sp.j2 and templates/roles.txt, the role list that names every transistor by its role. The saturated ones (pair, tail, sinks, cascodes, top and steered sources, every CMFB device, the bias lines) each get Vds - Vdsat from ngspice's operating point, and headroom_mv is the least of them. The on switches sit in triode by design, so they are judged by their on-resistance instead: 1/gds summed over the switch's fingers at the operating point, against one finger of the same size with its gate at VDD and its channel at the design voltage (0.40 V for the input chopper, SW1 and the code-16 tap, the 0.55 V folding node for the output chopper). The PMOS cascode line's drop is a triode PMOS in series with a resistor (doc/ota_core.md); it is listed as triode, and the bench prints its resistance. benches/supply_post.py prints the margin of every listed device, names the least on stderr, and takes the limits of extra_headroom (50 mV) and extra_switch_ron (1.5) from signoff/ct_integrator.toml. The op check of the noise bench applies too (extra_supply_oppoint).
+
+Figures of the spec run of the issue-15 tree (`signoff run --only spec`, this machine, 2026-12-23), on the schematic:
+
+| corner | supply (uA) | least Vds - Vdsat (mV) | set by | greatest on-resistance ratio | output common mode (V) |
+|---|---|---|---|---|---|
+| tt | 469.7 | 119.3 | top source Mta | 1.000 | 0.8817 |
+| ss 125 C | 478.8 | 82.0 | folding sink Msa | 1.000 | 0.8966 |
+| ff -40 C | 460.3 | 119.3 | steered source Mua | 1.221 (output chopper) | 0.8731 |
+| fs | 465.9 | 97.9 | steered source Mua | 1.000 | 0.8641 |
+| sf | 473.5 | 105.1 | PMOS cascode line Mlpc | 1.007 (output chopper) | 0.8966 |
+
+The output chopper's 1.22 at ff -40 C comes from the folding node, which the bias resistor's temperature coefficient lifts above its 0.55 V design value in the cold. Before the CMFB was resized the same bench read -89.9 mV at ss 125 C (steered source), -27.6 mV at sf and -8.1 mV at ff -40 C (CMFB device on VCMO), and -0.7 mV on the PMOS cascode line's pull at ff -40 C. tests/faults/cmfb_dense.patch puts the old load density back in a copy, where extra_headroom must fail (it reads -32.4 mV at sf).
+
+tests/test_supply.py checks the supply current at tt against the drawn branch currents (hubris.ota.supply_ua, 487.6 uA, within 5%), the top source's margin against Vds - (Vgs - Vth) from its own operating point, and the triode PMOS against its design resistance of 47.7 kohm (47.5 kohm read). The drawn sum is higher than the simulation because the tail mirror gives 323 uA for 340.
+
+## Common-mode loop in the integrator
+
+Set-up B of the loop-gain bench breaks the CMFB loop between CMFB_OUT and CMFB_IN with its own Tian probe, in runs of its own at code 16 with RZ high and with RZ low. A common-mode drive in the differential runs would move the differential crossing by up to 0.8% at ss 125 C, because the extracted network is not exactly symmetric. Set-up A closes its CMFB directly, since its input common mode follows the outputs, which the integrator's does not.
+
+benches/cmstep.sp holds both outputs of the closed integrator 50 mV above and then below their resting common mode through bench switches, releases them, and benches/cmstep_post.py reads the time until the common mode stays within 2% of the step. With RZ low the run starts from the RZ-high resting point, RZ falls, and the outputs are held from 10 to 300 ns, so that X keeps its resting charge. The figure is the greater of the two directions. Figures of the same spec run:
+
+| corner | CMFB, RZ high: crossing (MHz) / margin (deg) / DC (dB) | CMFB, RZ low: crossing / margin / DC | recovery, RZ high (ns) | recovery, RZ low (ns) |
+|---|---|---|---|---|
+| tt | 0.674 / 86.9 / 64.1 | 4.04 / 67.8 / 18.4 | 941 | 287 |
+| ss 125 C | 0.545 / 86.2 / 53.1 | 3.57 / 61.6 / 19.5 | 1071 | 148 |
+| ff -40 C | 0.772 / 87.9 / 67.2 | 4.02 / 76.5 / 16.2 | 926 | 415 |
+| fs | 0.663 / 86.9 / 63.5 | 3.81 / 68.6 / 19.1 | 1099 | 289 |
+| sf | 0.682 / 86.8 / 64.5 | 3.92 / 70.8 / 16.6 | 871 | 326 |
+
+Inside the integrator with RZ high the loop crosses some six times lower than with RZ low, as finding 25 found. The chopper flips while RZ is low, and the common mode is back within half a chopper period (162.8 ns) only at ss 125 C. The row extra_cmfb_recovery holds the RZ-low figure to that half period, and signoff/pending lists its miss. tests/test_cmstep.py checks the post script on an RC node released from 50 mV with a 100 ns time constant, which it reads as 391.1 ns against tau ln 50 = 391.2 ns.
 
 ## Chopper states
 

@@ -30,35 +30,35 @@ CMFB_OUT and CMFB_IN are joined one level up. They are separate ports so that th
 | NMOS cascode, each | 40/0.5 | 4 | 50 |
 | PMOS cascode, each | 90/1 | 9 | 50 |
 | top source, fixed part | 80/4 | 8 | 40 |
-| top source, steered part | 6.67/4 | 1 | 10 |
+| top source, steered part | 25/4 | 1 | 10 |
 | CMFB difference pair devices, four | 10/1 | 1 | 2.5 |
-| CMFB load diodes, two | 3.33/4 | 1 | 5 |
+| CMFB load diodes, two | 12.5/4 | 1 | 5 |
 | CMFB tails, two | 10/2 | 1 | 5 |
 | input chopper switch, each of four | 60/0.15 | 12 | |
 
 ## Bias
 
-IBIAS flows into an NMOS diode of two CMFB-tail fingers, and that line sets the CMFB tails and three 5 uA pulls. The pulls feed a PMOS replica of a tail finger (PB_TAIL), a replica of the top source's fixed part (PB_TOP), and a PMOS cascode replica whose source sits 0.45 V below VDD on a resistor (PB_CAS). From PB_TAIL, one push feeds a sink finger with 29 degeneration devices in series (NB_SINK, the same 0.2 V across the degeneration as in the sinks), and one feeds an NMOS cascode replica whose source sits at the folding-node voltage of 0.55 V on a resistor (NB_CAS). Every current derives from IBIAS, so there is no self-biased loop to start, and tests/test_ota.py ramps VDD from 0 V and finds every branch within 10% of its operating point.
+IBIAS flows into an NMOS diode of two CMFB-tail fingers, and that line sets the CMFB tails and three 5 uA pulls. The pulls feed a PMOS replica of a tail finger (PB_TAIL), a replica of the top source's fixed part (PB_TOP), and a PMOS cascode replica whose source sits 0.35 V below VDD (PB_CAS). That drop is taken across a PMOS in triode, its gate on VSS, in series with a resistor. The resistor's drop rises in the cold and the PMOS's rises in the heat, so the drop reads 0.34 V at tt, 0.37 V at ss 125 C and 0.31 V at ff -40 C, which keeps both the top sources (short of headroom at ss 125 C) and the line's pull (short at ff -40 C) saturated. From PB_TAIL, one push feeds a sink finger with 29 degeneration devices in series (NB_SINK, the same 0.2 V across the degeneration as in the sinks), and one feeds an NMOS cascode replica whose source sits at the folding-node voltage of 0.55 V on a resistor (NB_CAS). Every current derives from IBIAS, so there is no self-biased loop to start, and tests/test_ota.py ramps VDD from 0 V and finds every branch within 10% of its operating point.
 
 ## Common-mode feedback
 
-Two NMOS difference pairs compare OUTP and OUTN with VCMO. The devices on VCMO share one PMOS diode (CMFB_OUT), which a narrow PMOS in each top source mirrors. When the outputs rise, the VCMO devices lose current, the diode's gate rises and the steered sources pull less. Only 10 uA of each top source is steered, and its devices are long and narrow, so the steering node carries little capacitance and the steered devices add little flicker noise.
+Two NMOS difference pairs compare OUTP and OUTN with VCMO. The devices on VCMO share one PMOS diode (CMFB_OUT), which a PMOS in each top source mirrors. When the outputs rise, the VCMO devices lose current, the diode's gate rises and the steered sources pull less. Only 10 uA of each top source is steered, and its devices are 4 um long, so they add little flicker noise.
 
-The load diodes and steered devices run at 1.5 uA/um, where their Vsg is about 1.46 V at tt. The CMFB output then sits near 0.34 V and the difference pairs have about 0.1 V of Vds, which lowers the CMFB's gain. The output common mode settles about 16 mV below VCMO at tt.
+The load diodes and steered devices run at 0.4 uA/um, where their Vsg is about 1.26 V at tt. The CMFB output then sits near 0.54 V and the difference pairs keep at least 0.17 V of Vds over Vdsat at every corner with VCMO at 0.9 V, and at least 0.08 V with VCMO at 1.0 V. The output common mode settles about 18 mV below VCMO at tt. The wider devices load the steering node, and inside the integrator with RZ low the CMFB loop keeps 61.6 degrees of phase margin at ss 125 C (doc/ct_integrator.md).
 
 ## Loop gain
 
-benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz and the CMFB loop. Set-up B is the integrator with the extracted gain network, int_cap and the bench DAC's conductance (bench_dac_load), at codes 0, 16 and 31 with RZ high and once with RZ low. On the schematic the bench runs CHA high only, because both chopper states read the same there. The bench leaves out the top-level wiring between the cells, and it prints the output common mode and the pair's current at every operating point (op_off, doc/ct_integrator.md).
+benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz. Set-up B is the integrator with the extracted gain network, int_cap and the bench DAC's conductance (bench_dac_load), at codes 0, 16 and 31 with RZ high and once with RZ low, and it also probes the CMFB loop with RZ high and low (doc/ct_integrator.md). On the schematic the bench runs CHA high only, because both chopper states read the same there. The bench leaves out the top-level wiring between the cells, and it prints the output common mode and the pair's current at every operating point (op_off, doc/ct_integrator.md).
 
-The schematic's figures from the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23), on the corrected xhigh_po model with R_D following the body's tc1 and tc2, are below. The integrator loop's crossing and margin are the lowest over its four states. With R_D fixed at its 25 C value, the run of commit d953394 read 20.8 MHz at ss_hot and 43.8 MHz at ff_cold, with the other figures within 0.1, and doc/studies/resistor_model.md sets those beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
+The schematic's figures from the spec run of the issue-15 tree (`signoff run --only spec`, this machine, 2026-12-23), after the CMFB resize, on the corrected xhigh_po model with R_D following the body's tc1 and tc2, are below. The integrator loop's crossing and margin are the lowest over its four states, and the CMFB's are the lowest of set-up B with RZ high and low (the crossing with RZ high, the margin with RZ low). Before the resize, the sign-off run of commit 8b67c31 read the same crossings and margins within 0.04 and a DC gain 1.6 dB lower at ss_hot, and set-up A's CMFB loop read 1.66 to 3.66 MHz. With R_D fixed at its 25 C value, the run of commit d953394 read 20.8 MHz at ss_hot and 43.8 MHz at ff_cold, with the other figures within 0.1, and doc/studies/resistor_model.md sets those beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
 
 | corner | DC gain (dB) | crossing (MHz) | phase margin (deg) | CMFB crossing (MHz) | CMFB phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | 85.9 | 33.6 | 64.7 | 3.43 | 87.9 |
-| ss_hot | 77.6 | 19.6 | 57.3 | 2.69 | 81.5 |
-| ff_cold | 87.3 | 44.1 | 66.2 | 3.06 | 97.0 |
-| fs | 85.2 | 32.7 | 64.9 | 3.66 | 83.6 |
-| sf | 86.4 | 34.4 | 64.7 | 1.66 | 103.0 |
+| tt | 86.1 | 33.6 | 64.7 | 0.674 | 67.8 |
+| ss_hot | 79.2 | 19.6 | 57.3 | 0.545 | 61.6 |
+| ff_cold | 87.3 | 44.2 | 66.2 | 0.772 | 76.5 |
+| fs | 85.3 | 32.7 | 64.9 | 0.663 | 68.6 |
+| sf | 86.7 | 34.5 | 64.7 | 0.682 | 70.8 |
 
 The drawn OTA misses the crossing (25 MHz) and the margin (60 degrees) at ss_hot. At ss 125 C the states read as follows.
 
