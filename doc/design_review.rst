@@ -50,7 +50,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - bandwidth and supply current did not close together
      - serious
      - the smaller pair at 150 uA
-     - The seed searches the pair and cascode currents within the supply row and predicts 480 uA. benches/supply.sp reads the current at the VDD source with IBIAS drawn from it, at every corner: 460.3 to 478.8 uA on the schematic (the spec run of the issue-15 tree on 2026-12-23), under the row's 500 uA. tests/test_supply.py holds it at tt within 5% of the drawn branch currents (hubris.ota.supply_ua). The row waits for the top cell's layout.
+     - The seed searches the pair and cascode currents within the supply row and predicts 480 uA. benches/supply.sp reads the current at the VDD source with IBIAS drawn from it, at every corner: 460.3 to 478.8 uA on the schematic (the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23)), under the row's 500 uA. tests/test_supply.py holds it at tt within 5% of the drawn branch currents (hubris.ota.supply_ua). The row waits for the top cell's layout.
    * - 9
      - wire resistance could break DNL unseen
      - serious
@@ -125,7 +125,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the CMFB's reference devices leave saturation, and headroom was checked only on the seed's model
      - serious
      - a headroom check on the simulated operating point at every corner, and the CMFB resized until it holds
-     - benches/supply.sp reads Vds - Vdsat of every transistor that templates/roles.txt lists as saturated, at the operating point of the closed integrator, and the row extra_headroom (at least 50 mV) runs at every corner. The CMFB loads and steered sources went from 1.5 to 0.4 uA/um, and the PMOS cascode line's drop became a triode PMOS in series with its resistor (doc/ota_core.md). The schematic's least margin is now 82.0 mV (folding sink at ss_hot, the spec run of the issue-15 tree on 2026-12-23), where it was -89.9 mV. tests/test_supply.py flags 49 mV and passes 51 mV, and tests/faults/cmfb_dense.patch puts the old density back, which the fault cmfb_dense of signoff/ct_integrator.toml requires extra_headroom to catch.
+     - benches/supply.sp reads Vds - Vdsat of every transistor that templates/roles.txt lists as saturated, at the operating point of the closed integrator, and the row extra_headroom (at least 50 mV) runs at every corner. The CMFB loads and steered sources went from 1.5 to 0.4 uA/um, and the PMOS cascode line's drop became a triode PMOS in series with its resistor (doc/ota_core.md). The schematic's least margin is now 82.0 mV (folding sink at ss_hot, the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23)), where it was -89.9 mV. tests/test_supply.py flags 49 mV and passes 51 mV, and tests/faults/cmfb_dense.patch puts the old density back, which the fault cmfb_dense of signoff/ct_integrator.toml requires extra_headroom to catch.
    * - 24
      - the closed-loop benches' feedback sign cannot be checked at the operating point
      - serious
@@ -135,7 +135,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the CMFB loop was probed with the wrong load
      - serious
      - the CMFB loop is probed inside the integrator with RZ high and low
-     - Set-up B of benches/loopgain.sp probes the CMFB loop in runs of its own with RZ high and with RZ low, and set-up A no longer does. With RZ high it crosses at 0.545 to 0.772 MHz with 53 to 67 dB at DC, with RZ low at 3.57 to 4.04 MHz (the spec run of the issue-15 tree on 2026-12-23). benches/cmstep.sp measures the common mode's recovery from a 50 mV step at the outputs: 148 to 415 ns with RZ low and 871 to 1099 ns with RZ high, against half a chopper period of 162.8 ns, which the row extra_cmfb_recovery holds with RZ low; its miss stands in signoff/pending (doc/ct_integrator.md).
+     - Set-up B of benches/loopgain.sp probes the CMFB loop in runs of its own with RZ high and with RZ low, and set-up A no longer does. With RZ high it crosses at 0.545 to 0.772 MHz with 53 to 67 dB at DC, with RZ low at 3.57 to 4.04 MHz (the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23)). benches/cmstep.sp measures the common mode's recovery from a 50 mV step at the outputs: 148 to 415 ns with RZ low and 871 to 1099 ns with RZ high, against half a chopper period of 162.8 ns, which the row extra_cmfb_recovery holds with RZ low; its miss stands in signoff/pending (doc/ct_integrator.md).
    * - 26
      - the schematic network lacks the contact resistance of the extraction
      - minor
@@ -175,7 +175,7 @@ Each finding of the plan's design review, with its fix and what covers it in thi
      - the steered top sources sit in triode, and the CMFB loses its range at sf with a high folding node
      - serious
      - a role list names the steered tops and the CMFB devices for the headroom figure
-     - The role list names the steered sources and every CMFB device, and the resized CMFB holds at every corner (the steered sources keep 97.9 mV or more, the spec run of the issue-15 tree on 2026-12-23). A scan of the folding node at 0.55, 0.65 and 0.75 V against VCMO at 0.85, 0.925 and 1.0 V at every corner, run with a script outside the repository on the noise bench's circuit, kept at least 79 mV on every CMFB device and steered source and the output common mode within 45 mV of VCMO; the NMOS cascodes and their line's push fell under 50 mV at the high folding node with a low VCMO, which is the optimiser's to avoid.
+     - The role list names the steered sources and every CMFB device, and the resized CMFB holds at every corner (the steered sources keep 97.9 mV or more, the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23)). A scan of the folding node at 0.55, 0.65 and 0.75 V against VCMO at 0.85, 0.925 and 1.0 V at every corner, run with a script outside the repository on the noise bench's circuit, kept at least 79 mV on every CMFB device and steered source and the output common mode within 45 mV of VCMO; the NMOS cascodes and their line's push fell under 50 mV at the high folding node with a low VCMO, which is the optimiser's to avoid.
    * - 34
      - a latched operating point reads as a weak loop
      - serious

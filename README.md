@@ -29,19 +29,20 @@ Every simulation of the project reads a corrected copy of the kit's res_xhigh_po
 
 ## CI time
 
-CI must fit 60 minutes on 8 cores. The times below were measured in the CI run of commit 8b67c31 on a clean clone on this machine (8 cores, 2026-12-23), whose pytest shared the machine with a second pytest run. signoff runs drc, lvs, pex and the spec rows side by side, and then the faults.
+CI must fit 60 minutes on 8 cores. The times below were measured in the CI run of commit 1a8e9ec on a clean clone on this machine (8 cores, 2026-12-23). signoff runs drc, lvs, pex and the spec rows side by side, and then the faults. The corner times are the longest from a run's deck to its post script's output.
 
 | item | runs | measured |
 |---|---|---|
-| install, gm/ID tables, netlists, layout, extraction | 1 | 80 s |
-| pytest | 427 tests, 1 listed miss | 332 s |
-| drc, lvs and pex of gain_network | 1 each | 40, 13 and 20 s, beside the spec rows |
-| spec: loopgain (4 states a corner, CHA high, extracted network) | 5 corners | longest 315 s |
-| spec: noise (ct_integrator schematic) | 5 corners | longest 57 s |
-| spec: network rows | 5 corners, 40 samples at tt | longest 89 s |
-| spec rows in all | | 552 s |
-| faults tail_tenth (loopgain) and tail_tenth_oppoint (noise) | 5 corners each | 325 s |
-| whole CI | | 1291 s (21.5 min) |
+| pytest | 504 tests, 1 listed miss | 618 s |
+| drc, lvs and pex of gain_network | 1 each | 34, 11 and 21 s, beside the spec rows |
+| spec: loopgain (4 states and 2 CMFB states a corner, CHA high, extracted network) | 5 corners | longest 461 s |
+| spec: cmstep (ct_integrator schematic, 5 transients) | 5 corners | longest 254 s |
+| spec: noise (ct_integrator schematic) | 5 corners | longest 65 s |
+| spec: supply (ct_integrator schematic) | 5 corners | longest 19 s |
+| spec: network rows | 5 corners, 40 samples at tt | longest 81 s |
+| spec rows in all | | 836 s |
+| faults tail_tenth (loopgain), tail_tenth_oppoint (noise) and cmfb_dense (supply) | 5 corners each | 772 s |
+| whole CI | | 2320 s (38.7 min) |
 
 ## Sign-off
 

@@ -61,7 +61,7 @@ Figures of the sign-off run of commit 8b67c31 (CI on a clean clone, 2026-12-23),
 | fs | 36.57 | 37.88 | 18.21 | 4.18 | 2.70 | 25.70 | 14.76 | 6.50 | 1.23 | 7.66 |
 | sf | 36.02 | 37.33 | 18.10 | 3.86 | 2.52 | 25.46 | 14.32 | 6.31 | 1.17 | 7.34 |
 
-After the CMFB resize (Supply current and headroom, below) the spec run of the issue-15 tree reads 44.41 nV/rtHz at ss 125 C, where the steered top sources now saturate and the top group rises to 9.52, and 30.42 at ff -40 C; the other corners moved by at most 0.02. The row (at most 35 nV/rtHz) is met at ff -40 C only. The output chopper and the CMFB and bias give less than 0.1 nV at every corner. The CMFB, tail and bias noise is common mode, and the symmetric schematic cancels it.
+After the CMFB resize (Supply current and headroom, below) the sign-off run of commit 1a8e9ec reads 44.41 nV/rtHz at ss 125 C, where the steered top sources now saturate and the top group rises to 9.52, and 30.42 at ff -40 C; the other corners moved by at most 0.02. The row (at most 35 nV/rtHz) is met at ff -40 C only. The output chopper and the CMFB and bias give less than 0.1 nV at every corner. The CMFB, tail and bias noise is common mode, and the symmetric schematic cancels it.
 
 The schematic network lacks the 70.8 ohm of R_A wiring that the solver counts, so its code-16 gain is 8% above the design value, and its noise gain is 3.67 where 3.77 is expected with the wiring. The figures above are therefore somewhat optimistic against the extracted top.
 
@@ -99,7 +99,7 @@ The block is symmetric, so .op converges with either sign of the DAC's feedback.
 
 benches/supply.sp runs the noise bench's circuit at its operating point, with IBIAS drawn from the same VDD source, and reads the block's current at that source. `make netlists` renders it from benches/supply.sp.j2 and templates/roles.txt, the role list that names every transistor by its role. The saturated ones (pair, tail, sinks, cascodes, top and steered sources, every CMFB device, the bias lines) each get Vds - Vdsat from ngspice's operating point, and headroom_mv is the least of them. The on switches sit in triode by design, so they are judged by their on-resistance instead: 1/gds summed over the switch's fingers at the operating point, against one finger of the same size with its gate at VDD and its channel at the design voltage (0.40 V for the input chopper, SW1 and the code-16 tap, the 0.55 V folding node for the output chopper). The PMOS cascode line's drop is a triode PMOS in series with a resistor (doc/ota_core.md); it is listed as triode, and the bench prints its resistance. benches/supply_post.py prints the margin of every listed device, names the least on stderr, and takes the limits of extra_headroom (50 mV) and extra_switch_ron (1.5) from signoff/ct_integrator.toml. The op check of the noise bench applies too (extra_supply_oppoint).
 
-Figures of the spec run of the issue-15 tree (`signoff run --only spec`, this machine, 2026-12-23), on the schematic:
+Figures of the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23), on the schematic:
 
 | corner | supply (uA) | least Vds - Vdsat (mV) | set by | greatest on-resistance ratio | output common mode (V) |
 |---|---|---|---|---|---|
@@ -117,7 +117,7 @@ tests/test_supply.py checks the supply current at tt against the drawn branch cu
 
 Set-up B of the loop-gain bench breaks the CMFB loop between CMFB_OUT and CMFB_IN with its own Tian probe, in runs of its own at code 16 with RZ high and with RZ low. A common-mode drive in the differential runs would move the differential crossing by up to 0.8% at ss 125 C, because the extracted network is not exactly symmetric. Set-up A closes its CMFB directly, since its input common mode follows the outputs, which the integrator's does not.
 
-benches/cmstep.sp holds both outputs of the closed integrator 50 mV above and then below their resting common mode through bench switches, releases them, and benches/cmstep_post.py reads the time until the common mode stays within 2% of the step. With RZ low the run starts from the RZ-high resting point, RZ falls, and the outputs are held from 10 to 300 ns, so that X keeps its resting charge. The figure is the greater of the two directions. Figures of the same spec run:
+benches/cmstep.sp holds both outputs of the closed integrator 50 mV above and then below their resting common mode through bench switches, releases them, and benches/cmstep_post.py reads the time until the common mode stays within 2% of the step. With RZ low the run starts from the RZ-high resting point, RZ falls, and the outputs are held from 10 to 300 ns, so that X keeps its resting charge. The figure is the greater of the two directions. Figures of the same sign-off run:
 
 | corner | CMFB, RZ high: crossing (MHz) / margin (deg) / DC (dB) | CMFB, RZ low: crossing / margin / DC | recovery, RZ high (ns) | recovery, RZ low (ns) |
 |---|---|---|---|---|

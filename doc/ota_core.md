@@ -50,7 +50,7 @@ The load diodes and steered devices run at 0.4 uA/um, where their Vsg is about 1
 
 benches/loopgain.sp probes the loops with Tian's method, and benches/loopgain_post.py combines the voltage and current injections into T = (Tv Ti - 1)/(Tv + Ti + 2). Set-up A is ota_core and chopper_in in unity feedback, which gives the DC gain at 1 Hz. Set-up B is the integrator with the extracted gain network, int_cap and the bench DAC's conductance (bench_dac_load), at codes 0, 16 and 31 with RZ high and once with RZ low, and it also probes the CMFB loop with RZ high and low (doc/ct_integrator.md). On the schematic the bench runs CHA high only, because both chopper states read the same there. The bench leaves out the top-level wiring between the cells, and it prints the output common mode and the pair's current at every operating point (op_off, doc/ct_integrator.md).
 
-The schematic's figures from the spec run of the issue-15 tree (`signoff run --only spec`, this machine, 2026-12-23), after the CMFB resize, on the corrected xhigh_po model with R_D following the body's tc1 and tc2, are below. The integrator loop's crossing and margin are the lowest over its four states, and the CMFB's are the lowest of set-up B with RZ high and low (the crossing with RZ high, the margin with RZ low). Before the resize, the sign-off run of commit 8b67c31 read the same crossings and margins within 0.04 and a DC gain 1.6 dB lower at ss_hot, and set-up A's CMFB loop read 1.66 to 3.66 MHz. With R_D fixed at its 25 C value, the run of commit d953394 read 20.8 MHz at ss_hot and 43.8 MHz at ff_cold, with the other figures within 0.1, and doc/studies/resistor_model.md sets those beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
+The schematic's figures from the sign-off run of commit 1a8e9ec (CI on a clean clone, 2026-12-23), after the CMFB resize, on the corrected xhigh_po model with R_D following the body's tc1 and tc2, are below. The integrator loop's crossing and margin are the lowest over its four states, and the CMFB's are the lowest of set-up B with RZ high and low (the crossing with RZ high, the margin with RZ low). Before the resize, the sign-off run of commit 8b67c31 read the same crossings and margins within 0.04 and a DC gain 1.6 dB lower at ss_hot, and set-up A's CMFB loop read 1.66 to 3.66 MHz. With R_D fixed at its 25 C value, the run of commit d953394 read 20.8 MHz at ss_hot and 43.8 MHz at ff_cold, with the other figures within 0.1, and doc/studies/resistor_model.md sets those beside the stock model's, which read 25.6 MHz and 62.5 degrees at ss_hot.
 
 | corner | DC gain (dB) | crossing (MHz) | phase margin (deg) | CMFB crossing (MHz) | CMFB phase margin (deg) |
 |---|---|---|---|---|---|
