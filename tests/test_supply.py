@@ -2,21 +2,15 @@
 
 import importlib.util
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from hubris import netlist, ota
-from test_noise_bench import prepare
+from test_noise_bench import CELLS, FIGURE, ROOT, RUNNER, prepare
 
-ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "supply_post.py"
-RUNNER = ROOT / "benches" / "run.py"
-CELLS = ("gain_network", "int_cap", "chopper_in", "ota_core", "ct_integrator")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 sys.path.insert(0, str(POST.parent))
 spec = importlib.util.spec_from_file_location("supply_post", POST)
