@@ -4,7 +4,7 @@ The top cell (templates/ct_integrator.spice.j2) wires the four drawn cells into 
 
 | port | use |
 |---|---|
-| VINP, VINN | signal input, common mode 0.40 V |
+| VINP, VINN | signal input, common mode 0.40 V, driven from a source of negligible resistance (see below) |
 | SUMP, SUMN | network side of SW1, where the modulator's DAC resistors join |
 | VOUTP, VOUTN | integrator outputs |
 | SEL[0] to SEL[31] | one-hot gain code |
@@ -13,11 +13,13 @@ The top cell (templates/ct_integrator.spice.j2) wires the four drawn cells into 
 | CHA, CHB | chopper phases |
 | VCMO | output common-mode reference |
 | IBIAS | 10 uA bias current in |
-| VDD, VSS | 1.8 V and ground |
+| VDD, VSS | 1.8 V and ground. The block is specified at 1.8 V only. It has been seen to fail at 1.62 V and -40 C, where the closed integrator's output common mode falls far below VCMO and the NMOS cascodes leave saturation, a case that no bench of the project runs |
+
+The network is the block's input resistor. Each input pin drives R_A of its own side and R_B of the other side into the summing nodes, so it sees the two in parallel. From the unit counts, wire model and switch resistance of design/gain_network.yaml at tt, that is 1.64 kohm at code 0, 1.30 kohm at code 16 and 0.87 kohm at code 31, and it falls with the resistors at 125 C. The gain rows assume ideal sources at VINP and VINN, as benches/network_gain.sp drives the network (the integrator's own gain bench is not built yet). A source resistance R_s adds to R_A and R_B, and with the summing nodes at virtual ground it scales the gain of each code by R_in / (R_in + R_s), with R_in that code's input resistance. That costs most at code 31, where R_in is least, so a pad resistor or a driver of a few hundred ohms narrows the gain span at both ends and can take code 31 below the gain_high_end row.
 
 ## Bench DAC
 
-Every closed-loop bench includes build/netlist/bench_dac.spice, which `make netlists` writes from benches/bench_dac.spice.j2 and the design files. It stands for the modulator's resistor DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage driven from the outputs. The P side's voltage follows VOUTN and the N side's VOUTP, which is negative feedback around the inverting integrator, and its common mode sits at the bench's reference (0.40 V), so no common-mode current flows. With a DAC gain of 1 (dac.bench_gain) the closed loop reads about 1.2 from input to output at code 16 up to about 1.7 MHz. R_REF is the seed's, never typed into a bench, and R_D carries the tc1, tc2 and tnom of the kit's xhigh_po body model, because the modulator builds its DAC from the same resistor. The loop-gain bench's set-up B takes the same resistor to a fixed reference (bench_dac_load).
+Every closed-loop bench includes build/netlist/bench_dac.spice, which `make netlists` writes from benches/bench_dac.spice.j2 and the design files. It stands for the modulator's resistor DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage driven from the outputs. The P side's voltage follows VOUTN and the N side's VOUTP, which is negative feedback around the inverting integrator, and its common mode sits at the bench's reference (0.40 V), so no common-mode current flows. With a DAC gain of 1 (dac.bench_gain) the closed loop reads about 1.2 from input to output at code 16 and 10 kHz (the noise bench's gain_10k). Its pole is not 1/(2 pi R_D C_int), the pole of an ideal integrator, because the OTA's finite loop gain leaves the summing node short of a virtual ground near 1 MHz. The closed-loop pole therefore sits lower, by an amount that changes with code and corner, and no bench of the project reads it yet. R_REF is the seed's, never typed into a bench, and R_D carries the tc1, tc2 and tnom of the kit's xhigh_po body model, because the modulator builds its DAC from the same resistor. The loop-gain bench's set-up B takes the same resistor to a fixed reference (bench_dac_load).
 
 The network's R_REF also holds the tap switch and SW1, whose resistance rises at ss 125 C, so R_D/R_REF is not 1.13 at every corner:
 
