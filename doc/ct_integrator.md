@@ -19,7 +19,7 @@ The network is the block's input resistor. Each input pin drives R_A of its own 
 
 ## Bench DAC
 
-Every closed-loop bench includes build/netlist/bench_dac.spice, which `make netlists` writes from benches/bench_dac.spice.j2 and the design files. It stands for the modulator's resistor DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage driven from the outputs. The P side's voltage follows VOUTN and the N side's VOUTP, which is negative feedback around the inverting integrator, and its common mode sits at the bench's reference (0.40 V), so no common-mode current flows. With a DAC gain of 1 (dac.bench_gain) the closed loop reads about 1.2 from input to output at code 16 and 10 kHz (the noise bench's gain_10k). Its pole is not 1/(2 pi R_D C_int), the pole of an ideal integrator, because the OTA's finite loop gain leaves the summing node short of a virtual ground near 1 MHz. The closed-loop pole therefore sits lower, by an amount that changes with code and corner, and no bench of the project reads it yet. R_REF is the seed's, never typed into a bench, and R_D carries the tc1, tc2 and tnom of the kit's xhigh_po body model, because the modulator builds its DAC from the same resistor. The loop-gain bench's set-up B takes the same resistor to a fixed reference (bench_dac_load).
+Every closed-loop bench includes build/netlist/bench_dac.spice, which `make netlists` writes from benches/bench_dac.spice.j2 and the design files. It stands for the modulator's resistor DAC: a noiseless R_D = 1.13 R_REF from each summing node to an ideal voltage driven from the outputs. The P side's voltage follows VOUTN and the N side's VOUTP, which is negative feedback around the inverting integrator, and its common mode sits at the bench's reference (0.40 V), so no common-mode current flows. With a DAC gain of 1 (dac.bench_gain) the closed loop reads about 1.2 from input to output at code 16 and 10 kHz (the noise bench's gain_10k). The OTA's finite loop gain puts the closed-loop pole below 1/(2 pi R_D C_int), the pole of an ideal integrator, by an amount that changes with code and corner, and no bench of the project reads that pole yet. R_REF is the seed's, never typed into a bench, and R_D carries the tc1, tc2 and tnom of the kit's xhigh_po body model, because the modulator builds its DAC from the same resistor. The loop-gain bench's set-up B takes the same resistor to a fixed reference (bench_dac_load).
 
 The network's R_REF also holds the tap switch and SW1, whose resistance rises at ss 125 C, so R_D/R_REF is not 1.13 at every corner:
 
