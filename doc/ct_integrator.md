@@ -15,7 +15,7 @@ The top cell (templates/ct_integrator.spice.j2) wires the four drawn cells into 
 | IBIAS | 10 uA bias current in |
 | VDD, VSS | 1.8 V and ground. The block is specified at 1.8 V only. It has been seen to fail at 1.62 V and -40 C, where the closed integrator's output common mode falls far below VCMO and the NMOS cascodes leave saturation, a case that no bench of the project runs |
 
-The network is the block's input resistor. Each input pin drives R_A of its own side and R_B of the other side into the summing nodes, so it sees the two in parallel. From the unit counts, wire model and switch resistance of design/gain_network.yaml at tt, that is 1.64 kohm at code 0, 1.30 kohm at code 16 and 0.87 kohm at code 31, and it falls with the resistors at 125 C. The gain rows assume ideal sources at VINP and VINN, as benches/network_gain.sp drives the network (the integrator's own gain bench is not built yet). A source resistance R_s adds to R_A and R_B, and with the summing nodes at virtual ground it scales the gain of each code by R_in / (R_in + R_s), with R_in that code's input resistance. That costs most at code 31, where R_in is least, so a pad resistor or a driver of a few hundred ohms narrows the gain span at both ends and can take code 31 below the gain_high_end row.
+The network is the block's input resistor. Each input pin drives R_A of its own side and R_B of the other side into the summing nodes, so it sees the two in parallel. From the unit counts, wire model and switch resistance of design/gain_network.yaml at tt, that is 1.64 kohm at code 0, 1.30 kohm at code 16 and 0.87 kohm at code 31, and it falls with the resistors at 125 C. The gain rows assume ideal sources at VINP and VINN, as benches/network_gain.sp drives the network (the integrator's own gain bench is not built yet). A source resistance R_s sits in series with that input resistance, and with the summing nodes at virtual ground it scales the gain of each code by R_in / (R_in + R_s), with R_in that code's input resistance. That costs most at code 31, where R_in is least, so a pad resistor or a driver of a few hundred ohms narrows the gain span at both ends and can take code 31 below the gain_high_end row.
 
 ## Bench DAC
 
